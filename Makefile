@@ -1,0 +1,51 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+CONFIG := signoff/bectrim.toml
+CORNER ?= tt
+
+.PHONY: all core synth rtl-test rtl-gates rtl-timing rtl-spice test signoff \
+	headroom function settling power testmode linearity disturbance
+
+all: core synth
+
+core: spice/core.sp spice/bectrim.sp benches/normal_levels.sp
+
+spice/core.sp: spice/core.py
+	python3 spice/core.py core > $@
+
+spice/bectrim.sp: spice/core.py
+	python3 spice/core.py bectrim > $@
+
+benches/normal_levels.sp: benches/levels.py tester/plan.py
+	python3 benches/levels.py > $@
+
+synth: build/rtl/datapath.sp
+
+build/rtl/datapath.sp: rtl/datapath.sv rtl/synth.tcl rtl/spice_netlist.py
+	mkdir -p build/rtl
+	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -c rtl/synth.tcl
+	python3 rtl/spice_netlist.py build/rtl/datapath.json $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+rtl-test:
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -Wno-timescale -o build/rtl/datapath_tb.vvp rtl/datapath_tb.sv rtl/datapath.sv
+	vvp -n build/rtl/datapath_tb.vvp
+
+rtl-gates: synth
+	iverilog -g2012 -Wno-timescale -o build/rtl/datapath_gates.vvp rtl/datapath_tb.sv build/rtl/datapath.v $(STDCELL)/verilog/sg13g2_udp.v $(STDCELL)/verilog/sg13g2_stdcell.v
+	vvp -n build/rtl/datapath_gates.vvp
+
+rtl-timing: synth
+	sta -no_init -exit rtl/timing.tcl
+
+rtl-spice: synth
+	python3 rtl/spice_check.py build/rtl/datapath.sp
+
+headroom function settling power testmode linearity disturbance: all
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+test: all rtl-test
+	python3 -m pytest -q tests
+	signoff run $(CONFIG)
+	@echo; echo "pending:"; cat signoff/pending

@@ -1,0 +1,96 @@
+bectrim power with a full-scale sine
+
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/build/rtl/datapath.sp
+.include $ROOT/spice/core.sp
+.include $ROOT/spice/bectrim.sp
+.include $ROOT/benches/normal_levels.sp
+
+* supplies and reference
+vdda VDDA 0 {vdd}
+vssa VSSA 0 0
+vddd VDDD 0 {vddd}
+vssd VSSD 0 0
+iref IREF VSSA 20u
+rref IREF VSSA 100meg
+
+* clock, reset and code through 50 ohm with 0.2 ns edges
+vclock clock_source 0 pulse(0 {vddd} 0 0.2n 0.2n 9.8n 20n)
+rclock clock_source CLK 50
+vreset reset_source 0 pwl(0 0 15n 0 15.2n {vddd})
+rreset reset_source RST_N 50
+vcode0 code_source0 0 pwl(0 0 72n 0 72.2n {vddd} 112n {vddd} 112.2n 0 152n 0 152.2n {vddd} 192n {vddd} 192.2n 0 212n 0 212.2n {vddd} 252n {vddd} 252.2n 0 292n 0 292.2n {vddd} 332n {vddd} 332.2n 0 372n 0 372.2n {vddd} 392n {vddd} 392.2n 0 432n 0 432.2n {vddd} 472n {vddd} 472.2n 0 512n 0 512.2n {vddd} 532n {vddd} 532.2n 0 572n 0 572.2n {vddd} 612n {vddd} 612.2n 0 652n 0 652.2n {vddd} 672n {vddd} 672.2n 0)
+rcode0 code_source0 D0 50
+vcode1 code_source1 0 pwl(0 0 52n 0 52.2n {vddd} 72n {vddd} 72.2n 0 112n 0 112.2n {vddd} 132n {vddd} 132.2n 0 152n 0 152.2n {vddd} 172n {vddd} 172.2n 0 232n 0 232.2n {vddd} 252n {vddd} 252.2n 0 272n 0 272.2n {vddd} 292n {vddd} 292.2n 0 332n 0 332.2n {vddd} 352n {vddd} 352.2n 0 392n 0 392.2n {vddd} 432n {vddd} 432.2n 0 452n 0 452.2n {vddd} 472n {vddd} 472.2n 0 492n 0 492.2n {vddd} 552n {vddd} 552.2n 0 572n 0 572.2n {vddd} 592n {vddd} 592.2n 0 612n 0 612.2n {vddd} 652n {vddd} 652.2n 0)
+rcode1 code_source1 D1 50
+vcode2 code_source2 0 pwl(0 0 52n 0 52.2n {vddd} 112n {vddd} 112.2n 0 152n 0 152.2n {vddd} 192n {vddd} 192.2n 0 212n 0 212.2n {vddd} 252n {vddd} 252.2n 0 292n 0 292.2n {vddd} 352n {vddd} 352.2n 0 432n 0 432.2n {vddd} 472n {vddd} 472.2n 0 512n 0 512.2n {vddd} 532n {vddd} 532.2n 0 572n 0 572.2n {vddd} 612n {vddd} 612.2n 0)
+rcode2 code_source2 D2 50
+vcode3 code_source3 0 pwl(0 0 92n 0 92.2n {vddd} 172n {vddd} 172.2n 0 232n 0 232.2n {vddd} 312n {vddd} 312.2n 0 372n 0 372.2n {vddd} 412n {vddd} 412.2n 0 492n 0 492.2n {vddd} 552n {vddd} 552.2n 0 632n 0 632.2n {vddd} 672n {vddd} 672.2n 0)
+rcode3 code_source3 D3 50
+vcode4 code_source4 0 pwl(0 0 72n 0 72.2n {vddd} 152n {vddd} 152.2n 0 172n 0 172.2n {vddd} 192n {vddd} 192.2n 0 212n 0 212.2n {vddd} 232n {vddd} 232.2n 0 252n 0 252.2n {vddd} 332n {vddd} 332.2n 0 372n 0 372.2n {vddd} 392n {vddd} 392.2n 0 472n 0 472.2n {vddd} 492n {vddd} 492.2n 0 512n 0 512.2n {vddd} 532n {vddd} 532.2n 0 552n 0 552.2n {vddd} 572n {vddd} 572.2n 0 652n 0 652.2n {vddd} 672n {vddd} 672.2n 0)
+rcode4 code_source4 D4 50
+vcode5 code_source5 0 pwl(0 0 72n 0 72.2n {vddd} 112n {vddd} 112.2n 0 292n 0 292.2n {vddd} 332n {vddd} 332.2n 0 372n 0 372.2n {vddd} 392n {vddd} 392.2n 0 432n 0 432.2n {vddd} 612n {vddd} 612.2n 0 652n 0 652.2n {vddd} 672n {vddd} 672.2n 0)
+rcode5 code_source5 D5 50
+vcode6 code_source6 0 pwl(0 0 52n 0 52.2n {vddd} 132n {vddd} 132.2n 0 152n 0 152.2n {vddd} 172n {vddd} 172.2n 0 232n 0 232.2n {vddd} 252n {vddd} 252.2n 0 272n 0 272.2n {vddd} 352n {vddd} 352.2n 0 452n 0 452.2n {vddd} 472n {vddd} 472.2n 0 492n 0 492.2n {vddd} 552n {vddd} 552.2n 0 572n 0 572.2n {vddd} 592n {vddd} 592.2n 0)
+rcode6 code_source6 D6 50
+vcode7 code_source7 0 pwl(0 0 32n 0 32.2n {vddd} 152n {vddd} 152.2n 0 252n 0 252.2n {vddd} 372n {vddd} 372.2n 0 472n 0 472.2n {vddd} 572n {vddd} 572.2n 0 672n 0 672.2n {vddd})
+rcode7 code_source7 D7 50
+
+xbectrim
++ VDDA VSSA VDDD VSSD IREF CLK RST_N D0 D1 D2 D3 D4
++ D5 D6 D7 tm sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
++ sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19
++ sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31
++ sel32 sel33 sel34 sel35 sel36 sel37 sel38 sel39 sel40 sel41 sel42 sel43
++ sel44 sel45 sel46 sel47 sel48 sel49 sel50 sel51 sel52 sel53 sel54 sel55
++ sel56 sel57 sel58 sel59 sel60 sel61 sel62 sel63 sel64 sel65 sel66 sel67
++ sel68 sel69 sel70 sel71 sel72 sel73 sel74 sel75 sel76 sel77 sel78 sel79
++ sel80 sel81 sel82 sel83 sel84 sel85 sel86 sel87 sel88 sel89 sel90 sel91
++ sel92 sel93 sel94 sel95 sel96 sel97 sel98 sel99 sel100 sel101 sel102 sel103
++ sel104 sel105 sel106 sel107 sel108 sel109 sel110 sel111 sel112 sel113 sel114 sel115
++ sel116 sel117 sel118 sel119 sel120 sel121 sel122 sel123 sel124 sel125 sel126 sel127
++ sel128 sel129 sel130 sel131 sel132 sel133 sel134 sel135 sel136 sel137 sel138 sel139
++ sel140 sel141 sel142 sel143 sel144 sel145 sel146 sel147 sel148 sel149 selb0 selb1
++ selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13
++ selb14 selb15 selb16 selb17 selb18 selb19 selb20 selb21 selb22 selb23 selb24 selb25
++ selb26 selb27 selb28 selb29 selb30 selb31 selb32 selb33 selb34 selb35 selb36 selb37
++ selb38 selb39 selb40 selb41 selb42 selb43 selb44 selb45 selb46 selb47 selb48 selb49
++ selb50 selb51 selb52 selb53 selb54 selb55 selb56 selb57 selb58 selb59 selb60 selb61
++ selb62 selb63 selb64 selb65 selb66 selb67 selb68 selb69 selb70 selb71 selb72 selb73
++ selb74 selb75 selb76 selb77 selb78 selb79 selb80 selb81 selb82 selb83 selb84 selb85
++ selb86 selb87 selb88 selb89 selb90 selb91 selb92 selb93 selb94 selb95 selb96 selb97
++ selb98 selb99 selb100 selb101 selb102 selb103 selb104 selb105 selb106 selb107 selb108 selb109
++ selb110 selb111 selb112 selb113 selb114 selb115 selb116 selb117 selb118 selb119 selb120 selb121
++ selb122 selb123 selb124 selb125 selb126 selb127 selb128 selb129 selb130 selb131 selb132 selb133
++ selb134 selb135 selb136 selb137 selb138 selb139 selb140 selb141 selb142 selb143 selb144 selb145
++ selb146 selb147 selb148 selb149 tstb0 tstb1 tstb2 tstb3 tstb4 tstb5 tstb6 tstb7
++ tstb8 tstb9 tstb10 tstb11 tstb12 tstb13 tstb14 tstb15 tstb16 tstb17 tstb18 prkb0
++ prkb1 prkb2 prkb3 prkb4 prkb5 prkb6 prkb7 prkb8 prkb9 prkb10 prkb11 prkb12
++ prkb13 prkb14 prkb15 prkb16 prkb17 prkb18 core_p core_n IOUT_TEST DUMP
++ bectrim
+
+* currents read between core and load
+vsense_p core_p IOUTP 0
+vsense_n core_n IOUTN 0
+xload IOUTP IOUTN VSSA load
+cpad_p IOUTP VSSA 2p
+cpad_n IOUTN VSSA 2p
+vtest IOUT_TEST VSSA 0.1
+vdump DUMP VSSA 0
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+save i(vdda) i(vddd) v(VDDA) v(VDDD)
+tran 0.1n 695n 0 0.5n
+let analog_power = -v(VDDA) * i(vdda)
+let digital_power = -v(VDDD) * i(vddd)
+meas tran analog_w avg analog_power from=50n to=690n
+meas tran digital_w avg digital_power from=50n to=690n
+let vdda_mw = 1000 * analog_w
+let vddd_mw = 1000 * digital_w
+let total_mw = vdda_mw + vddd_mw
+print total_mw vdda_mw vddd_mw
+.endc
+
+.end

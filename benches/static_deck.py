@@ -1,0 +1,128 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from tester.plan import ALL_CELLS, CELLS, SELECT_BITS, default_selection  # noqa: E402
+
+CELL_COUNT = len(CELLS)
+TEST_VOLTS = 0.1
+
+# A driver flipping in a .dc step leaves Newton without limiting on the kit's OSDI devices, and
+# ngspice falls back to gmin stepping at nearly every code. A 3 Tohm shunt on every node (0.4 pA
+# at most, 2e-7 of a unit) took a 40-code sweep from 290 to 75 iterations a point.
+OPTIONS = f"reltol={os.environ.get('BECTRIM_RELTOL', '1e-6')} rshunt=3e12"
+
+
+def state(vdd, code=0, selection=None, address=None):
+    """Levels of every core input for one point: normal mode at a code, or test mode at an address."""
+    selection = default_selection() if selection is None else selection
+    levels = {"tm": vdd if address is not None else 0.0}
+    for index in range(CELL_COUNT):
+        if index < 4:
+            on = (code >> index) & 1
+        else:
+            on = (code >> 4) > index - 4
+        levels[f"cell{index}"] = vdd * on if address is None else 0.0
+        tested = address is not None and address in (ALL_CELLS, index)
+        parked = address is not None and not tested
+        levels[f"tstb{index}"] = 0.0 if tested else vdd
+        levels[f"prkb{index}"] = 0.0 if parked else vdd
+    for bit in range(SELECT_BITS):
+        levels[f"sel{bit}"] = vdd * selection[bit]
+        levels[f"selb{bit}"] = vdd * (1 - selection[bit])
+    return levels
+
+
+def code_order():
+    """Every code once, one driver flipping per step: the low nibble in Gray order, reversed on odd rows."""
+    gray = [k ^ (k >> 1) for k in range(16)]
+    codes = []
+    for upper in range(16):
+        codes += [(upper << 4) | low for low in (gray if upper % 2 == 0 else gray[::-1])]
+    return codes
+
+
+def core_ports():
+    return (["VDDA", "VSSA", "IREF", "CLK", "tm"] + [f"cell{i}" for i in range(CELL_COUNT)]
+            + [f"sel{i}" for i in range(SELECT_BITS)] + [f"selb{i}" for i in range(SELECT_BITS)]
+            + [f"tstb{i}" for i in range(CELL_COUNT)] + [f"prkb{i}" for i in range(CELL_COUNT)]
+            + ["core_p", "core_n", "IOUT_TEST", "DUMP"])
+
+
+def sources(states):
+    """One source a core input; inputs that move from point to point follow v(index)."""
+    lines = []
+    for net in states[0]:
+        values = [levels[net] for levels in states]
+        if all(value == values[0] for value in values):
+            lines.append(f"v{net} {net} 0 {values[0]:g}")
+            continue
+        points = []
+        for index, value in enumerate(values):
+            if 0 < index < len(values) - 1 and values[index - 1] == value == values[index + 1]:
+                continue
+            points += [f"{index - 0.3:g}", f"{value:g}", f"{index + 0.3:g}", f"{value:g}"]
+        lines.append(f"b{net} {net} 0 v = pwl(v(index), {', '.join(points)})")
+    return lines
+
+
+def deck(states, vdd, temp, title):
+    """A static deck that sweeps the points of states at one temperature, writing IOUTP and IOUT_TEST currents."""
+    ports = core_ports()
+    lines = [title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
+             f".include {ROOT / 'spice' / 'core.sp'}", ""]
+    lines += [f"vdda VDDA 0 {vdd:g}", "vssa VSSA 0 0", "iref IREF VSSA 20u", "rref IREF VSSA 100meg",
+              "vclk CLK 0 0", "vindex index 0 0", ""]
+    lines += sources(states)
+    lines.append("")
+    lines.append("xcore")
+    for start in range(0, len(ports), 12):
+        lines.append("+ " + " ".join(ports[start:start + 12]))
+    lines.append("+ core")
+    lines += ["vsense_p core_p IOUTP 0", "vsense_n core_n IOUTN 0", "xload IOUTP IOUTN VSSA load",
+              "cpad_p IOUTP VSSA 2p", "cpad_n IOUTN VSSA 2p",
+              f"vtest IOUT_TEST VSSA {TEST_VOLTS}", "vdump DUMP VSSA 0", ""]
+    lines += [".control", "set num_threads=1", f"option {OPTIONS} temp={temp:g}", "set wr_singlescale",
+              f"dc vindex 0 {len(states) - 1} 1", "wrdata points.txt i(vsense_p) i(vtest)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def start(text, name):
+    """Starts one deck in its own folder under the run folder."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve() / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(text)
+    init = folder.parent / ".spiceinit"
+    if not init.exists():
+        init = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    shutil.copy(init, folder / ".spiceinit")
+    log = open(folder / "deck.log", "w")
+    process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                               env=dict(os.environ, PDK="ihp-sg13g2"))
+    return folder, process
+
+
+def finish(folder, process, count):
+    """IOUTP and IOUT_TEST currents out of the core, one pair a point; any ngspice failure is fatal."""
+    code = process.wait()
+    log = (folder / "deck.log").read_text()
+    if code != 0 or "Error" in log or "error:" in log:
+        sys.exit(f"ngspice failed in {folder}; see {folder / 'deck.log'}")
+    path = folder / "points.txt"
+    if not path.exists():
+        sys.exit(f"no output {path}")
+    rows = [row.split() for row in path.read_text().splitlines() if row.strip()]
+    if len(rows) != count or any(len(row) != 3 for row in rows):
+        sys.exit(f"{path}: {len(rows)} points, expected {count} of three columns")
+    return [(float(row[1]), float(row[2])) for row in rows]
+
+
+def simulate(decks):
+    """Runs the named decks side by side, one ngspice thread each, and returns their currents."""
+    started = {name: (start(text, name), count) for name, (text, count) in decks.items()}
+    return {name: finish(folder, process, count) for name, ((folder, process), count) in started.items()}

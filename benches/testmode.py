@@ -1,0 +1,47 @@
+import os
+
+from static_deck import CELLS, deck, simulate, state
+from tester.plan import default_selection
+
+vdd = float(os.environ["SIGNOFF_VDD"])
+temp = float(os.environ["SIGNOFF_TEMP"])
+base = default_selection()
+
+
+def toggled(cell, unit):
+    bits = list(base)
+    bits[cell.first_bit + unit] ^= 1
+    return tuple(bits)
+
+
+spares = [(cell, unit) for cell in CELLS for unit in range(cell.spares)]
+
+# normal mode at code 255, then each spare toggled
+normal = [state(vdd, 255, base)] + [state(vdd, 255, toggled(cell, unit)) for cell, unit in spares]
+
+# test mode, each cell with its own spares toggled
+test = []
+for cell in CELLS:
+    test.append(state(vdd, selection=base, address=cell.address))
+    test += [state(vdd, selection=toggled(cell, unit), address=cell.address) for unit in range(cell.spares)]
+
+currents = simulate({
+    "normal": (deck(normal, vdd, temp, "bectrim normal-mode contributions"), len(normal)),
+    "test": (deck(test, vdd, temp, "bectrim test-mode readings"), len(test)),
+})
+full = currents["normal"][0][0]
+mean_unit = full / 255
+
+worst = 0.0
+index = 0
+for cell in CELLS:
+    cell_base = currents["test"][index][1]
+    for unit in range(cell.spares):
+        index += 1
+        reading = currents["test"][index][1] - cell_base
+        contribution = currents["normal"][1 + spares.index((cell, unit))][0] - full
+        worst = max(worst, abs(reading - contribution) / mean_unit * 100)
+    index += 1
+
+print(f"read_error_pct = {worst:.5f}")
+print(f"mean_unit_ua = {mean_unit * 1e6:.5f}")

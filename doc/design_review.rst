@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. The table
+keeps each finding with its failing case, its severity, the fix and the run or test that
+covers it. Cases 9 and 10 came from a second reading of the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering run or test
+   * - 1
+     - CLK is also the scan clock, so about 320 flip-flops would toggle at 50 MHz and draw
+       about 0.5 mW. Logic simulated as RTL draws no supply current, so the power bench
+       would not see it.
+     - high
+     - Scan and shadow clocks go through the kit's clock gate. The power bench runs the
+       logic as its synthesised netlist on the kit's cell SPICE and prints the VDDD part.
+     - ``power`` at tt prints ``vddd_mw`` for the datapath netlist. The scan register is
+       not built yet, so its part of this finding stays open (``scan_controller`` in the
+       pending list).
+   * - 2
+     - Each test-mode reading falls 1 to 3 % short of its unit, because adding a unit lifts
+       the cascode source. A plain sum of w readings leaves each binary cell w times that
+       high, a sawtooth of 0.15 to 0.4 LSB every 16 codes.
+     - high
+     - Every subset is estimated as I(S) plus the readings it adds less those it drops, and
+       B0 and B1 are read directly for each subset.
+     - ``tests/test_tester_trim.py``: a synthetic B3 with 2 % loading, where the plain sum
+       picks a wrong subset and the procedure the right one. ``linearity`` at tt, seeds 1
+       and 2.
+   * - 3
+     - A driver crossing near VDDA/2 lets both data switches turn off on every transition,
+       so the cell node flies up and the cascode and units leave saturation.
+     - high
+     - A latched low-crossing driver: an output rises only once the other has fallen below
+       the n threshold. Budget: both gates below 0.15 V at the crossing at the slow corner.
+     - ``settling`` prints ``crossing_v`` and ``cascode_margin_mv`` of U8 during the 0 to
+       255 and 255 to 0 steps at every corner.
+   * - 4
+     - The drivers close on the rising edge that launches the next code, so B0, with no
+       decoder gate, races the driver latch. RTL in d_cosim has no clock-to-output.
+     - medium
+     - The clocked benches run the datapath as its synthesised netlist on transistors, so
+       the race is simulated with real clock-to-output. The flow constraint belongs to the
+       OpenROAD flow, which is not set up yet.
+     - ``function`` at every corner with the datapath on transistors. The flow slack rows
+       are pending.
+   * - 5
+     - Trimmed INL grows at -40 C, where the unit's gm/I is about 24 % higher and the
+       residual is mostly threshold mismatch.
+     - medium
+     - The unit is sg13_lv_pmos 2/0.7 um (1.4 um2), 2.45 % sigma(dI/I) at 27 C and 2.85 %
+       at -40 C from the kit's mismatch parameters and the simulated gm/I.
+     - ``linearity`` at the slow corner, seeds 1 and 2, reports INL after trim at -40 C.
+       The model's yield run belongs to the model, which is not built yet.
+   * - 6
+     - Once the unary cell is drawn, its devices are renumbered, so the headroom bench
+       could not probe their Vdsat without ``--schematic``.
+     - high
+     - Vds comes from nets of unary cell U8, Vdsat from the same device at the same
+       current density in B3, which stays schematic.
+     - ``headroom`` at every corner reads ``v(xcore.xU8.*)`` nets and ``xb3`` device
+       parameters. It runs on the schematic until the cell is drawn.
+   * - 7
+     - A 256-code curve of separate operating points takes about 3 minutes, and the
+       linearity run 12 to 16 minutes.
+     - medium
+     - Transfer curves are one .dc sweep of a code source decoded at the cell inputs, in
+       an order that flips one driver a step, with the three temperatures in parallel
+       ngspice processes of one thread each.
+     - The wall time of CI and of its longest run are recorded in the README.
+   * - 8
+     - At reltol 1e-4 a reading at code 255 is good to 51 nA, 2.6 % of a unit.
+     - medium
+     - Every static bench that differences currents or draws a curve runs at reltol 1e-6.
+     - ``testmode`` and ``linearity`` run at reltol 1e-6. The comparison at 1e-7 has not
+       been run yet.
+   * - 9
+     - Test mode is never driven from the tester's scan bits through the logic. Swapped
+       tst and prk buses, or a scan bit order that the tester and RTL read differently,
+       would pass every row and leave no die trimmable.
+     - high
+     - The scan bit order is defined in the README (Scan register). Once the scan register
+       exists, ``testmode`` and ``linearity`` drive the core through bectrim's own
+       connections with the levels that the RTL holds after shifting the tester's vectors.
+     - Not built yet: ``scan_test_path`` in the pending list.
+   * - 10
+     - An SFDR taken from one settled sample per update holds no trace of switch skew, so
+       a skew that rises 0.5 ns across the unary cells would still pass.
+     - high
+     - The model's spectrum comes from its output waveform over the same 4096 updates, at
+       least 16 points an update, each averaged over its interval, with spurs searched up
+       to 25 MHz.
+     - Not built yet: ``sfdr_waveform`` in the pending list.

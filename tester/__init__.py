@@ -1,0 +1,5 @@
+from .linearity import ReadError, endpoint_inl, inl_drift, read_error, worst_inl
+from .plan import (ALL_CELLS, CELL, CELLS, PLAN_NAMES, SELECT_BITS, Cell, Reading, default_selection,
+                   parse_selection, reading_plan, selection_string)
+from .trim import CellTrim, Trim, best_subset, mean_unit, trim, unit_readings
+from .values import check_curve, check_readings, load_curve, load_readings

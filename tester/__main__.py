@@ -1,0 +1,39 @@
+import argparse
+import sys
+
+from .linearity import worst_inl
+from .plan import reading_plan, selection_string
+from .trim import trim
+from .values import load_curve, load_readings
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m tester", description="bectrim production trim")
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("plan", help="print the 170 readings as name,address,selection (sel149 first)")
+    command = commands.add_parser("trim", help="selection from a readings CSV (name,current_a)")
+    command.add_argument("readings")
+    command = commands.add_parser("inl", help="worst endpoint INL of a curve CSV (code,current_a)")
+    command.add_argument("curve")
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.command == "plan":
+            print("name,address,selection")
+            for reading in reading_plan():
+                print(f"{reading.name},{reading.address},{selection_string(reading.selection)}")
+        elif arguments.command == "trim":
+            result = trim(load_readings(arguments.readings))
+            worst = result.worst
+            print(f"selection sel149..sel0 {selection_string(result.selection)}")
+            print(f"worst cell error {worst.error_lsb:+.4f} LSB in {worst.cell}")
+        else:
+            value, code = worst_inl(load_curve(arguments.curve))
+            print(f"worst INL {value:.4f} LSB at code {code}")
+    except (OSError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

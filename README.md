@@ -1,0 +1,151 @@
+# bectrim
+
+bectrim is an 8-bit segmented current-steering DAC, hard IP for the analog output of a
+microcontroller on IHP SG13G2. It uses sg13_lv devices only, runs from 1.08 to 1.32 V at
+50 MS/s, and takes its clock and a 20 uA reference current from outside. Its INL is trimmed
+in production by redundant-unit selection. Every cell is built from identical PMOS unit
+sources on one gate bias, and a tester enables the spare units whose mismatch cancels that
+of the cell's fixed units. No separately biased calibration DAC exists, so a trimmed cell
+keeps the temperature and disturbance response of every other cell (Bechthum, Radulov and
+van Roermund, "A temperature and disturbance insensitive calibration method for high speed
+digital to analog converters", section III).
+
+```
+ CLK ────────────────────────┬────────────────────────────┐
+ D[7:0] ─► input register ─► thermometer ── cell[18:0] ──► driver x19
+ SCAN_* ─► scan register ── sel, selb[149:0]  tstb, prkb[18:0]  tm
+ IREF ──► bias ── vbu, vbc ──► cells B0..B3, U1..U15
+          each cell: units ─ select pairs ─ cascode ─ switch quad ─┬─► IOUTP ─ load, 400 ohm rppd
+                                                                    ├─► IOUTN ─ load, 400 ohm rppd
+                                                                    ├─► IOUT_TEST
+                                                                    └─► DUMP
+```
+
+The scan register is not built yet. Until it is, the select, address and mode levels are
+ports of bectrim and supply-level sources in the benches.
+
+## Results
+
+Each figure is the worst over the corners and mismatch samples that the row names, from the
+schematic (no block is drawn yet), in the `signoff run` of CI. The corners are tt (1.2 V,
+27 C), slow (ss, 1.08 V, -40 C, wcs resistors) and fast (ff, 1.32 V, 105 C, bcs resistors).
+
+| row | limit | figure | corners | source | run |
+|---|---|---|---|---|---|
+RESULTS
+
+Rows not met or not built stand in signoff/pending, which CI prints.
+
+## Use
+
+Two commands do all the set-up on a fresh machine of this kind (ngspice 45, Icarus,
+Yosys, the IHP kit under PDK_ROOT and `signoff` on the PATH):
+
+| command | does |
+|---|---|
+| `make function` | the main job: builds the netlists and runs the function bench at tt |
+| `make test` | builds everything, runs the logic bench, the Python tests and `signoff run`, then prints signoff/pending |
+
+`.ci/run` installs what it needs and calls `make test`. Any other bench runs at one corner
+with `make BENCH CORNER=slow` (BENCH is headroom, function, settling, power, testmode,
+linearity or disturbance).
+
+`signoff` is the project's sign-off tool and is needed to run the benches. Its last line is
+the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on
+the pending list, so bectrim is not signed off while signoff/pending holds a row.
+
+CI_TIMES
+
+## Blocks
+
+| block | file | function |
+|---|---|---|
+| bias | spice/bias.sp | wide-swing cascode bias from IREF: vbu for the units, vbc for the cascodes |
+| unary_cell | spice/unary_cell.sp | 12 fixed and 8 selectable units, select pairs, shared cascode, switch quad |
+| binary1, 2, 4, 8 | spice/binaryN.sp | 2w selectable units, cascode and quad scaled with weight, dummy gates on gp and gn |
+| driver | spice/driver.sp | latched low-crossing driver of one data pair, both switches off in test mode |
+| load | spice/load.sp | two 400 ohm rppd resistors to VSSA |
+| core | spice/core.sp | bias, 19 drivers and 19 cells with estimated wire loads (made by spice/core.py) |
+| bectrim | spice/bectrim.sp | datapath logic and core (made by spice/core.py) |
+| datapath | rtl/datapath.sv | input register and thermometer decoder, synthesised to sg13g2_stdcell |
+| tester | tester/ | reading plan, trim search and INL arithmetic of the production test |
+
+The unit is sg13_lv_pmos 2/0.7 um. At 2 uA its gm/I is 13.1 /V at 27 C and 15.3 /V at
+-40 C, so the kit's mismatch (2.2 mV um threshold, 0.33 % um beta) gives sigma(dI/I) of
+2.45 % at 27 C and 2.85 % at -40 C. Each unit is its own instance. A unit's drain goes
+through a select pair (1/0.13 um) to its cell's cascode or to DUMP; fixed units carry the
+same pair tied on. The cascode is 1/0.3 um and the switches 0.5/0.13 um per enabled unit, so
+every device of a binary cell runs at the unary cell's current density.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| VDDA, VSSA | supply | 1.08 to 1.32 V, analog |
+| VDDD, VSSD | supply | same range, logic |
+| IREF | input | 20 uA drawn out of the pin |
+| CLK | input | 50 MHz sample clock, drivers transparent while low |
+| D[7:0] | input | straight binary code, taken on the rising CLK edge |
+| RST_N | input | asynchronous reset of the input register |
+| tm | input | test mode, both data switches of every cell off (scan register bit until built) |
+| sel[149:0], selb[149:0] | input | unit selection, true and inverted (scan register until built) |
+| tstb[18:0], prkb[18:0] | input | per cell, low steers the cell to IOUT_TEST or parks it on DUMP (scan register until built) |
+| IOUTP, IOUTN | output | to the on-chip loads, 0 to 0.2 V |
+| IOUT_TEST | output | test current, held at 0.1 V by the tester |
+| DUMP | output | disabled units and parked cells, tied to VSSA outside |
+
+Address 0 to 3 is B0 to B3, 4 to 18 is U1 to U15, and 31 is every cell. Cell k owns
+sel bits as listed in tester/README.md, and a reset selects the lower half of every group.
+
+## Scan register
+
+The scan register is planned as 156 bits behind a shadow register loaded on SCAN_UPDATE.
+The tester shifts the test-mode bit first, then address[4] down to address[0], then sel[149]
+down to sel[0], one bit on each rising CLK edge while SCAN_EN is high, so that sel[0] sits
+next to SCAN_IN and tm next to SCAN_OUT after 156 edges. The shadow register decodes the
+address into tstb and prkb: in test mode the addressed cell (every cell at 31) steers to
+IOUT_TEST and every other cell parks. Once it exists, the testmode and linearity benches
+drive the core through bectrim's own connections with the levels that the RTL holds after
+shifting the tester's vectors.
+
+## Model
+
+The real-number model is not built yet. Its SFDR will come from its output waveform over
+4096 updates at 16 points or more an update, each point averaged over its interval, with
+spurs searched up to 25 MHz, so that switch skew reaches the spectrum.
+
+## Benches
+
+| bench | kind | prints |
+|---|---|---|
+| headroom | deck | `margin_mv`, least Vds - Vdsat of unit, cascode and data switch of U8 at code 255 (Vdsat from B3) |
+| function | clocked deck | `code_error_lsb` over a sequence with every carry, `unit_ua` from full scale |
+| settling | clocked deck | `time_ns` from the falling CLK edge to the last entry into 0.5 LSB, `crossing_v`, `cascode_margin_mv` |
+| power | clocked deck | `total_mw`, `vdda_mw`, `vddd_mw` over a 4.69 MHz full-scale sine |
+| testmode | command | `read_error_pct`, worst spare's test-mode reading against its normal-mode contribution |
+| linearity | command | `inl_after_lsb` (worst of -40, 27 and 105 C), `inl_drift_lsb`, `inl_before_lsb` (tt only), `binary_sawtooth_lsb` |
+| disturbance | command | `rejection_db`, two trimmed unary cells, 10 fF from a source onto vbu, 1 kHz to 100 MHz |
+
+Static benches (headroom, testmode, linearity, disturbance) hold CLK low, drive the core's
+cell inputs directly and run at reltol 1e-6. Currents are read by 0 V sources between core
+and load. Clocked benches run the datapath as its synthesised netlist on the kit's cell
+SPICE, from a 50 ohm clock with 0.2 ns edges, at reltol 1e-4 with method gear.
+
+The linearity bench trims every die from 170 test-mode readings at 27 C and 1.2 V and keeps
+the selection at the corner's supply and at -40, 27 and 105 C. Its transfer curves are one
+.dc sweep each of a code source decoded at the cell inputs, in an order that flips one
+driver a step. Static sweeps add `rshunt=3e12`, 0.4 pA at most on any node, because a
+driver flipping in a .dc step otherwise sends ngspice into gmin stepping at nearly every
+code.
+
+## Files
+
+| folder | holds |
+|---|---|
+| spice/ | one block a file |
+| benches/ | decks and command benches |
+| rtl/ | datapath logic, its Icarus bench and the Yosys script |
+| tester/ | the tester's procedure |
+| signoff/ | configuration, the locked limits, pending |
+| tests/ | Python tests, cases and planted faults |
+| doc/ | datasheet, design review, failure notes |

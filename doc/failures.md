@@ -1,0 +1,25 @@
+# Design failures
+
+## Select switches wired gate to drain
+The first netlist of the select pairs listed the terminals as drain, source, gate, so the
+unit drain drove the switch gate. It was found by reading the netlist before any run. Every
+pair now reads drain (cascode source or DUMP), gate (selb, sel or a rail), source (unit drain).
+
+## Cascode gate too low
+With the vbc diode at 0.5/4 um, vbc sat at 0.11 V at tt: the unit took 0.49 V and the cascode
+was left 93 mV against its 171 mV Vdsat. A sweep of the diode length at the three corners set
+it to 1.2 um, where the unit and cascode margins are about equal at the slow corner.
+
+## Static sweeps stalled on driver flips
+The first testmode bench alternated normal-mode and test-mode points in one .dc sweep. Every
+point flipped all 19 drivers and ngspice fell back to gmin stepping, at 1 s a point (5 min 46 s
+at tt). The normal-mode and test-mode points now run as separate sweeps, 17 s in all. Transfer
+curves still flip a driver at every code; the codes run in an order that flips one driver a
+step and the sweep adds a 3 Tohm shunt on every node, which took a 40-code sweep from 290 to
+75 iterations a point.
+
+## Disturbance trim read through two switches
+The disturbance bench first held gp low while reading the cells in test mode, so each cell's
+current split between IOUTP and IOUT_TEST and the trim chose on half a cell. The trimmed pair
+then differed by 0.6 to 1 LSB. The test-mode readings now hold both data switches off, as the
+driver does in test mode, and the trimmed pair differs by under 0.005 LSB.
