@@ -4,7 +4,7 @@ STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CONFIG := signoff/bectrim.toml
 CORNER ?= tt
 
-.PHONY: all core synth rtl-test rtl-gates rtl-timing rtl-spice test signoff \
+.PHONY: all core synth rtl-test rtl-gates rtl-timing rtl-spice test tolerance plots \
 	headroom function settling power testmode linearity disturbance
 
 all: core synth
@@ -49,3 +49,15 @@ test: all rtl-test
 	python3 -m pytest -q tests
 	signoff run $(CONFIG)
 	@echo; echo "pending:"; cat signoff/pending
+
+# finding 8: the static benches again at reltol 1e-7, to set against the 1e-6 figures of CI
+tolerance: all
+	BECTRIM_RELTOL=1e-7 signoff sim $(CONFIG) testmode --corner slow --samples 2
+	BECTRIM_RELTOL=1e-7 signoff sim $(CONFIG) linearity --corner slow --samples 2
+
+# datasheet plots from the runs of the last signoff run
+RUNS := build/signoff/bectrim/spec
+plots:
+	python3 doc/plots.py inl $(RUNS)/linearity/tt_sample_1 doc/inl_tt.png
+	python3 doc/plots.py inl $(RUNS)/linearity/slow_sample_1 doc/inl_slow.png
+	python3 doc/plots.py settling $(RUNS)/settling/slow doc/settling_slow.png

@@ -82,27 +82,28 @@ vdump DUMP VSSA 0
 set num_threads=1
 option method=gear reltol=1e-4
 save i(vsense_p) v(CLK)
-tran 0.1n 440n 0 0.5n
-meas tran current0 find i(vsense_p) at=59n
-meas tran current1 find i(vsense_p) at=79n
-meas tran current2 find i(vsense_p) at=99n
-meas tran current3 find i(vsense_p) at=119n
-meas tran current4 find i(vsense_p) at=139n
-meas tran current5 find i(vsense_p) at=159n
-meas tran current6 find i(vsense_p) at=179n
-meas tran current7 find i(vsense_p) at=199n
-meas tran current8 find i(vsense_p) at=219n
-meas tran current9 find i(vsense_p) at=239n
-meas tran current10 find i(vsense_p) at=259n
-meas tran current11 find i(vsense_p) at=279n
-meas tran current12 find i(vsense_p) at=299n
-meas tran current13 find i(vsense_p) at=319n
-meas tran current14 find i(vsense_p) at=339n
-meas tran current15 find i(vsense_p) at=359n
-meas tran current16 find i(vsense_p) at=379n
-meas tran current17 find i(vsense_p) at=399n
-meas tran current18 find i(vsense_p) at=419n
-meas tran current19 find i(vsense_p) at=439n
+tran 0.1n 460n 0 0.5n
+* each code is read 1 ns before the falling edge that ends its update
+meas tran current0 find i(vsense_p) at=69n
+meas tran current1 find i(vsense_p) at=89n
+meas tran current2 find i(vsense_p) at=109n
+meas tran current3 find i(vsense_p) at=129n
+meas tran current4 find i(vsense_p) at=149n
+meas tran current5 find i(vsense_p) at=169n
+meas tran current6 find i(vsense_p) at=189n
+meas tran current7 find i(vsense_p) at=209n
+meas tran current8 find i(vsense_p) at=229n
+meas tran current9 find i(vsense_p) at=249n
+meas tran current10 find i(vsense_p) at=269n
+meas tran current11 find i(vsense_p) at=289n
+meas tran current12 find i(vsense_p) at=309n
+meas tran current13 find i(vsense_p) at=329n
+meas tran current14 find i(vsense_p) at=349n
+meas tran current15 find i(vsense_p) at=369n
+meas tran current16 find i(vsense_p) at=389n
+meas tran current17 find i(vsense_p) at=409n
+meas tran current18 find i(vsense_p) at=429n
+meas tran current19 find i(vsense_p) at=449n
 let lsb = (current1 - current0) / 255
 let worst = 0
 let error = abs(current0 - current0 - 0 * lsb) / lsb
