@@ -71,8 +71,9 @@ def sources(states):
     return lines
 
 
-def deck(states, vdd, temp, title):
-    """A static deck that sweeps the points of states at one temperature, writing IOUTP and IOUT_TEST currents."""
+def deck(states, vdd, temps, title):
+    """A static deck that sweeps the points of states at one or two temperatures, writing IOUTP and IOUT_TEST
+    currents."""
     ports = core_ports()
     lines = [title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
              f".include {ROOT / 'spice' / 'core.sp'}", ""]
@@ -87,8 +88,15 @@ def deck(states, vdd, temp, title):
     lines += ["vsense_p core_p IOUTP 0", "vsense_n core_n IOUTN 0", "xload IOUTP IOUTN VSSA load",
               "cpad_p IOUTP VSSA 2p", "cpad_n IOUTN VSSA 2p",
               f"vtest IOUT_TEST VSSA {TEST_VOLTS}", "vdump DUMP VSSA 0", ""]
-    lines += [".control", "set num_threads=1", f"option {OPTIONS} temp={temp:g}", "set wr_singlescale",
-              f"dc vindex 0 {len(states) - 1} 1", "wrdata points.txt i(vsense_p) i(vtest)", ".endc", ".end"]
+    lines += [".control", "set num_threads=1", f"option {OPTIONS} temp={temps[0]:g}", "set wr_singlescale"]
+    if len(temps) == 1:
+        lines.append(f"dc vindex 0 {len(states) - 1} 1")
+    else:
+        # Temperature as the inner sweep: a code's second temperature starts from its first, and only the
+        # step to the next code flips a driver, so the cold curve costs a third of a sweep of its own.
+        first, second = temps
+        lines.append(f"dc TEMP {first:g} {second:g} {second - first:g} vindex 0 {len(states) - 1} 1")
+    lines += ["wrdata points.txt i(vsense_p) i(vtest)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -107,8 +115,9 @@ def start(text, name):
     return folder, process
 
 
-def finish(folder, process, count):
-    """IOUTP and IOUT_TEST currents out of the core, one pair a point; any ngspice failure is fatal."""
+def finish(folder, process, count, temps):
+    """IOUTP and IOUT_TEST currents out of the core, one pair a point for each temperature; any ngspice failure
+    is fatal."""
     code = process.wait()
     log = (folder / "deck.log").read_text()
     if code != 0 or "Error" in log or "error:" in log:
@@ -117,12 +126,23 @@ def finish(folder, process, count):
     if not path.exists():
         sys.exit(f"no output {path}")
     rows = [row.split() for row in path.read_text().splitlines() if row.strip()]
-    if len(rows) != count or any(len(row) != 3 for row in rows):
-        sys.exit(f"{path}: {len(rows)} points, expected {count} of three columns")
-    return [(float(row[1]), float(row[2])) for row in rows]
+    if len(rows) != count * len(temps) or any(len(row) != 3 for row in rows):
+        sys.exit(f"{path}: {len(rows)} points, expected {count * len(temps)} of three columns")
+    if len(temps) == 1:
+        return {temps[0]: [(float(row[1]), float(row[2])) for row in rows]}
+    currents = {}
+    for index, temp in enumerate(temps):
+        block = rows[index::len(temps)]
+        if any(abs(float(row[0]) - temp) > 1e-6 for row in block):
+            sys.exit(f"{path}: points out of temperature order")
+        currents[temp] = [(float(row[1]), float(row[2])) for row in block]
+    return currents
 
 
 def simulate(decks):
-    """Runs the named decks side by side, one ngspice thread each, and returns their currents."""
-    started = {name: (start(text, name), count) for name, (text, count) in decks.items()}
-    return {name: finish(folder, process, count) for name, ((folder, process), count) in started.items()}
+    """Runs the named decks, each (states, vdd, temps, title), side by side with one ngspice thread each, and
+    returns their currents by temperature."""
+    started = {name: (start(deck(*arguments), name), len(arguments[0]), arguments[2])
+               for name, arguments in decks.items()}
+    return {name: finish(folder, process, count, temps)
+            for name, ((folder, process), count, temps) in started.items()}

@@ -1,6 +1,6 @@
 import os
 
-from static_deck import CELLS, deck, simulate, state
+from static_deck import CELLS, simulate, state
 from tester.plan import default_selection
 
 vdd = float(os.environ["SIGNOFF_VDD"])
@@ -26,9 +26,10 @@ for cell in CELLS:
     test += [state(vdd, selection=toggled(cell, unit), address=cell.address) for unit in range(cell.spares)]
 
 currents = simulate({
-    "normal": (deck(normal, vdd, temp, "bectrim normal-mode contributions"), len(normal)),
-    "test": (deck(test, vdd, temp, "bectrim test-mode readings"), len(test)),
+    "normal": (normal, vdd, (temp,), "bectrim normal-mode contributions"),
+    "test": (test, vdd, (temp,), "bectrim test-mode readings"),
 })
+currents = {name: by_temp[temp] for name, by_temp in currents.items()}
 full = currents["normal"][0][0]
 mean_unit = full / 255
 

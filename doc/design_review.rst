@@ -72,15 +72,16 @@ covers it. Cases 9 and 10 came from a second reading of the plan and the specifi
        linearity run 12 to 16 minutes.
      - medium
      - Transfer curves are one .dc sweep of a code source decoded at the cell inputs, in
-       an order that flips one driver a step, with the three temperatures in parallel
-       ngspice processes of one thread each.
+       an order that flips one driver a step, with temperature as the inner sweep (105 C
+       to 27 C in one deck, 105 C to -40 C in another, run side by side).
      - The wall time of CI and of its longest run are recorded in the README.
    * - 8
      - At reltol 1e-4 a reading at code 255 is good to 51 nA, 2.6 % of a unit.
      - medium
      - Every static bench that differences currents or draws a curve runs at reltol 1e-6.
-     - ``testmode`` and ``linearity`` run at reltol 1e-6. The comparison at 1e-7 has not
-       been run yet.
+     - ``testmode`` and ``linearity`` run at reltol 1e-6. ``make tolerance`` runs both at
+       the slow corner, seeds 1 and 2, at 1e-7: the test-mode figure did not move in its
+       fifth digit and INL drift moved by 0.00001 LSB.
    * - 9
      - Test mode is never driven from the tester's scan bits through the logic. Swapped
        tst and prk buses, or a scan bit order that the tester and RTL read differently,

@@ -23,3 +23,12 @@ The disturbance bench first held gp low while reading the cells in test mode, so
 current split between IOUTP and IOUT_TEST and the trim chose on half a cell. The trimmed pair
 then differed by 0.6 to 1 LSB. The test-mode readings now hold both data switches off, as the
 driver does in test mode, and the trimmed pair differs by under 0.005 LSB.
+
+## Linearity runs over 10 minutes in CI
+In the first whole CI run the linearity runs took 10 to 14 minutes each, because 18
+ngspice processes shared 8 cores and the single-temperature sweeps at 27 C and -40 C
+fell into gmin stepping at most codes. Each curve now runs as a nested .dc sweep with
+temperature inside: every code is solved at 105 C, where the flip converges sooner, and
+carried to 27 C or -40 C. A tt run went from 5 min 53 s to 4 min 43 s alone, with the
+same figures within 0.0001 LSB. Both decks draw the 105 C curve and the bench stops if
+the two differ by more than 0.1 nA.
