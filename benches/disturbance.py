@@ -24,12 +24,13 @@ temp = float(os.environ["SIGNOFF_TEMP"])
 def cell(name, selection, supply, test):
     sel = [supply * bit for bit in selection]
     levels = sel + [supply - level for level in sel]
-    gates = [f"{supply:g}" if test else "0", f"{supply:g}", "0" if test else f"{supply:g}", f"{supply:g}"]
+    high = f"{supply:g}"
+    # test mode holds both data switches off, as the driver does
+    gates = {"gp": high if test else "0", "gn": high, "tstb": "0" if test else high, "prkb": high}
     return (f"x{name} VDDA VSSA vbu vbc " + " ".join(f"level_{name}{bit}" for bit in range(2 * SPARES)) +
             f" gp_{name} gn_{name} tstb_{name} prkb_{name} out_{name} VSSA test_{name} VSSA unary_cell\n" +
             "".join(f"vlevel_{name}{bit} level_{name}{bit} 0 {level:g}\n" for bit, level in enumerate(levels)) +
-            f"vgp_{name} gp_{name} 0 {gates[0]}\nvgn_{name} gn_{name} 0 {gates[1]}\n"
-            f"vtstb_{name} tstb_{name} 0 {gates[2]}\nvprkb_{name} prkb_{name} 0 {gates[3]}\n")
+            "".join(f"v{gate}_{name} {gate}_{name} 0 {level}\n" for gate, level in gates.items()))
 
 
 def deck(selections, supply, test, analysis):

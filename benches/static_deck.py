@@ -122,6 +122,9 @@ def finish(folder, process, count, temps):
     log = (folder / "deck.log").read_text()
     if code != 0 or "Error" in log or "error:" in log:
         sys.exit(f"ngspice failed in {folder}; see {folder / 'deck.log'}")
+    # a failed operating point falls back to a transient one and would leave the latches undecided
+    if "transient op" in log.lower():
+        sys.exit(f"ngspice found no true operating point in {folder}")
     path = folder / "points.txt"
     if not path.exists():
         sys.exit(f"no output {path}")

@@ -30,9 +30,28 @@ Each figure is the worst over the corners and mismatch samples that the row name
 schematic (no block is drawn yet), in the `signoff run` of CI. The corners are tt (1.2 V,
 27 C), slow (ss, 1.08 V, -40 C, wcs resistors) and fast (ff, 1.32 V, 105 C, bcs resistors).
 
-| row | limit | figure | corners | source | run |
+| row | limit | figure | worst at | source | run |
 |---|---|---|---|---|---|
-RESULTS
+| function_tt | 1.96 to 2.04 uA | 1.999 uA | tt | schematic | function/tt |
+| function | at most 0.5 LSB | 0.108 LSB | slow | schematic | function/slow |
+| headroom | at least 0 mV | 59.5 mV | slow | schematic | headroom/slow |
+| inl_after_trim | at most 0.5 LSB | 0.236 LSB | fast, seed 1 | schematic | linearity/fast_sample_1 |
+| inl_after_trim_stretch | at most 0.25 LSB (stretch) | 0.236 LSB | fast, seed 1 | schematic | linearity/fast_sample_1 |
+| inl_drift | at most 0.15 LSB | 0.042 LSB | slow, seed 1 | schematic | linearity/slow_sample_1 |
+| test_reading | at most 1 % | 0.092 % | slow, seed 1 | schematic | testmode/slow_sample_1 |
+| disturbance | at least 40 dB | 57.5 dB | slow, seed 1 | schematic, not the extracted array that the row names | disturbance/slow_sample_1 |
+| settling | at most 12 ns | 7.27 ns | slow | schematic, not the extracted cells that the row names | settling/slow |
+| power | at most 1.8 mW | 0.873 mW | tt | schematic | power/tt |
+| sfdr, sfdr_stretch | at least 56 (60) dBc | not built | | model | |
+| model_agreement | at most 0.1 LSB | not built | | model | |
+| logic_bench, logic_reset | 0 | not built | | RTL | |
+| flow_route, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | not built | | flow | |
+
+Other figures of the same run: INL before trim at tt is 0.448 LSB (seed 1) and 0.227 LSB
+(seed 2); the gates of U8 cross at 42 mV at the slow corner (67 mV at tt, 113 mV at fast)
+and its cascode keeps 52 mV above Vdsat during the full-scale steps there; the datapath
+logic draws 0.017 mW of the 0.873 mW. The run folders are under
+build/signoff/bectrim/spec/ after `make test`.
 
 Rows not met or not built stand in signoff/pending, which CI prints.
 
@@ -54,7 +73,11 @@ linearity or disturbance).
 the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on
 the pending list, so bectrim is not signed off while signoff/pending holds a row.
 
-CI_TIMES
+`.ci/run` took 16 min 17 s on a clean clone on 8 cores: 11 min 6 s for the rows and 5 min
+8 s for the two planted faults, which rerun headroom and function at every corner. The
+longest single run was linearity at the slow corner, seed 2, at 8 min 46 s beside the other
+runs. The linearity bench alone takes 4 min 43 s for both seeds at tt, and
+`make tolerance` (finding 8 of the design review) about 5 min 30 s.
 
 ## Blocks
 
@@ -132,11 +155,12 @@ and load. Clocked benches run the datapath as its synthesised netlist on the kit
 SPICE, from a 50 ohm clock with 0.2 ns edges, at reltol 1e-4 with method gear.
 
 The linearity bench trims every die from 170 test-mode readings at 27 C and 1.2 V and keeps
-the selection at the corner's supply and at -40, 27 and 105 C. Its transfer curves are one
-.dc sweep each of a code source decoded at the cell inputs, in an order that flips one
-driver a step. Static sweeps add `rshunt=3e12`, 0.4 pA at most on any node, because a
+the selection at the corner's supply and at -40, 27 and 105 C. Its transfer curves are .dc
+sweeps of a code source decoded at the cell inputs, in an order that flips one driver a
+step, with temperature as the inner sweep: each code is solved at 105 C and carried to 27 C
+in one deck and to -40 C in another. Static sweeps add `rshunt=3e12`, 0.4 pA at most on any node, because a
 driver flipping in a .dc step otherwise sends ngspice into gmin stepping at nearly every
-code.
+code. A static run stops if ngspice falls back to a transient operating point.
 
 ## Files
 
