@@ -75,10 +75,10 @@ the pending list, so bectrim is not signed off while signoff/pending holds a row
 
 `.ci/run` took 17 min 20 s on a clean clone on 8 cores: 12 min for the rows and 5 min 19 s
 for the two planted faults, which rerun headroom and function at every corner. The longest
-single run was linearity at the slow corner, seed 2, at 9 min 36 s beside the other runs;
-function at the slow corner took 9 min 16 s there, against about 2 min alone at tt and fast. The linearity bench
-alone takes 4 min 43 s for both seeds at tt, and `make tolerance` (finding 8 of the design
-review) about 5 min 30 s.
+single run was linearity at the slow corner, seed 2, at 9 min 36 s beside the other runs.
+Function at the slow corner took 9 min 16 s there, against 2 min for function at the fast
+corner run alone. The linearity bench alone takes 4 min 43 s for both seeds at tt, and
+`make tolerance` (finding 8 of the design review) about 5 min 30 s.
 
 ## Blocks
 
