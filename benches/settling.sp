@@ -99,6 +99,10 @@ meas tran settled_up when error_up=0 cross=last from=88n to=148n
 meas tran settled_down when error_down=0 cross=last from=148n to=199n
 let time_up_ns = 1e9 * (settled_up - edge_up)
 let time_down_ns = 1e9 * (settled_down - edge_down)
+* what is left of the rising step one update later, just before the next code could pass
+let late_time = edge_up + 19e-9
+meas tran late find v(IOUTP) at=$&late_time
+let tail_lsb = abs(late - high) / (2 * half_lsb)
 let time_ns = time_up_ns
 if time_down_ns > time_ns
   let time_ns = time_down_ns
@@ -114,7 +118,7 @@ end
 let cascode_vsd = v(xbectrim.xcore.xu8.cascode_source) - v(xbectrim.xcore.xu8.cascode_drain)
 meas tran cascode_least min cascode_vsd from=88n to=199n
 let cascode_margin_mv = 1000 * (cascode_least - op1.cascode_vdsat)
-print time_ns time_up_ns time_down_ns crossing_v cascode_margin_mv
+print time_ns time_up_ns time_down_ns crossing_v cascode_margin_mv tail_lsb
 wrdata waveform.txt v(IOUTP) v(xbectrim.xcore.gp_U8) v(xbectrim.xcore.gn_U8)
 .endc
 

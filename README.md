@@ -144,7 +144,7 @@ spurs searched up to 25 MHz, so that switch skew reaches the spectrum.
 |---|---|---|
 | headroom | deck | `margin_mv`, least Vds - Vdsat of unit, cascode and data switch of U8 at code 255 (Vdsat from B3) |
 | function | clocked deck | `code_error_lsb` over a sequence with every carry, `unit_ua` from full scale |
-| settling | clocked deck | `time_ns` from the falling CLK edge to the last entry into 0.5 LSB, `crossing_v`, `cascode_margin_mv` |
+| settling | clocked deck | `time_ns` from the falling CLK edge to the last entry into 0.5 LSB, `crossing_v`, `cascode_margin_mv`, `tail_lsb` 19 ns after the edge |
 | power | clocked deck | `total_mw`, `vdda_mw`, `vddd_mw` over a 4.69 MHz full-scale sine |
 | testmode | command | `read_error_pct`, worst spare's test-mode reading against its normal-mode contribution |
 | linearity | command | `inl_after_lsb` (worst of -40, 27 and 105 C), `inl_drift_lsb`, `inl_before_lsb` (tt only), `binary_sawtooth_lsb` |

@@ -32,3 +32,24 @@ temperature inside: every code is solved at 105 C, where the flip converges soon
 carried to 27 C or -40 C. A tt run went from 5 min 53 s to 4 min 43 s alone, with the
 same figures within 0.0001 LSB. Both decks draw the 105 C curve and the bench stops if
 the two differ by more than 0.1 nA.
+
+## Function read 9 ns after the switching edge
+The first function bench read each code 1 ns before the rising edge, only 9 ns after the
+falling edge that passed it, and printed 0.11 to 0.15 LSB of code error that was settling,
+not linearity. Each code is now read 1 ns before the falling edge that ends its update.
+
+## Slow tail after a full-scale step
+With the code read at the end of its update, the worst code error at the slow corner was
+still 0.108 LSB, at code 255 read after 254 against code 255 read after 0. Probing the bias
+showed vbc kicked by 13 mV through the cascodes' gate capacitance on the 0 to 255 step and
+recovering through the 4 uA diode with a time constant near 20 ns, which left IOUTP 0.045
+LSB short 19 ns after the edge. The vbc branch now runs at 16 uA with every device four
+times as wide, so its voltages are unchanged and its impedance is a quarter. The tail at 19
+ns fell to 0.010 LSB and the code error at slow to 0.060 LSB; settling prints the tail as
+`tail_lsb`.
+
+## Bench expressions in the control section
+The first settling and power decks used {vdd} inside .control, where ngspice does not
+expand parameters, so their measures found nothing and the runs gave no figure. They now
+take the clock's measured high level and the measured supply voltages, and settling reads
+the B3 cascode's Vdsat from the operating-point plot as op1.cascode_vdsat.
