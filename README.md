@@ -27,30 +27,31 @@ ports of bectrim and supply-level sources in the benches.
 ## Results
 
 Each figure is the worst over the corners and mismatch samples that the row names, from the
-schematic (no block is drawn yet), in the `signoff run` of CI. The corners are tt (1.2 V,
+schematic (no block is drawn yet), in the `signoff run` of CI on commit 8db0c9d. The corners are tt (1.2 V,
 27 C), slow (ss, 1.08 V, -40 C, wcs resistors) and fast (ff, 1.32 V, 105 C, bcs resistors).
 
 | row | limit | figure | worst at | source | run |
 |---|---|---|---|---|---|
 | function_tt | 1.96 to 2.04 uA | 1.999 uA | tt | schematic | function/tt |
-| function | at most 0.5 LSB | 0.108 LSB | slow | schematic | function/slow |
+| function | at most 0.5 LSB | 0.060 LSB | slow | schematic | function/slow |
 | headroom | at least 0 mV | 59.5 mV | slow | schematic | headroom/slow |
 | inl_after_trim | at most 0.5 LSB | 0.236 LSB | fast, seed 1 | schematic | linearity/fast_sample_1 |
 | inl_after_trim_stretch | at most 0.25 LSB (stretch) | 0.236 LSB | fast, seed 1 | schematic | linearity/fast_sample_1 |
-| inl_drift | at most 0.15 LSB | 0.042 LSB | slow, seed 1 | schematic | linearity/slow_sample_1 |
-| test_reading | at most 1 % | 0.092 % | slow, seed 1 | schematic | testmode/slow_sample_1 |
-| disturbance | at least 40 dB | 57.5 dB | slow, seed 1 | schematic, not the extracted array that the row names | disturbance/slow_sample_1 |
-| settling | at most 12 ns | 7.27 ns | slow | schematic, not the extracted cells that the row names | settling/slow |
-| power | at most 1.8 mW | 0.873 mW | tt | schematic | power/tt |
+| inl_drift | at most 0.15 LSB | 0.041 LSB | fast, seed 1 | schematic | linearity/fast_sample_1 |
+| test_reading | at most 1 % | 0.091 % | slow, seed 1 | schematic | testmode/slow_sample_1 |
+| disturbance | at least 40 dB | 58.2 dB | slow, seed 1 | schematic, not the extracted array that the row names | disturbance/slow_sample_1 |
+| settling | at most 12 ns | 7.30 ns | slow | schematic, not the extracted cells that the row names | settling/slow |
+| power | at most 1.8 mW | 0.902 mW | tt | schematic | power/tt |
 | sfdr, sfdr_stretch | at least 56 (60) dBc | not built | | model | |
 | model_agreement | at most 0.1 LSB | not built | | model | |
 | logic_bench, logic_reset | 0 | not built | | RTL | |
 | flow_route, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | not built | | flow | |
 
 Other figures of the same run: INL before trim at tt is 0.448 LSB (seed 1) and 0.227 LSB
-(seed 2); the gates of U8 cross at 42 mV at the slow corner (67 mV at tt, 113 mV at fast)
-and its cascode keeps 52 mV above Vdsat during the full-scale steps there; the datapath
-logic draws 0.017 mW of the 0.873 mW. The run folders are under
+(seed 2); the gates of U8 cross at 41 mV at the slow corner (67 mV at tt, 113 mV at fast)
+and its cascode keeps 53 mV above Vdsat during the full-scale steps there; 19 ns after the
+0 to 255 step IOUTP is within 0.010 LSB of its final value at every corner; the datapath
+logic draws 0.017 mW of the 0.902 mW. The run folders are under
 build/signoff/bectrim/spec/ after `make test`.
 
 Rows not met or not built stand in signoff/pending, which CI prints.
@@ -73,11 +74,11 @@ linearity or disturbance).
 the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on
 the pending list, so bectrim is not signed off while signoff/pending holds a row.
 
-`.ci/run` took 17 min 20 s on a clean clone on 8 cores: 12 min for the rows and 5 min 19 s
-for the two planted faults, which rerun headroom and function at every corner. The longest
-single run was linearity at the slow corner, seed 2, at 9 min 36 s beside the other runs.
-Function at the slow corner took 9 min 16 s there, against 2 min for function at the fast
-corner run alone. The linearity bench alone takes 4 min 43 s for both seeds at tt, and
+`.ci/run` took 16 min 27 s on a clean clone on 8 cores: 11 min 26 s for the rows and 4 min
+59 s for the two planted faults, which rerun headroom and function at every corner. The
+longest single run was linearity at the slow corner, seed 2, at 9 min 18 s beside the other
+runs. Function at the slow corner took 8 min 51 s there, against 2 min for function at the
+fast corner run alone. The linearity bench alone takes 4 min 43 s for both seeds at tt, and
 `make tolerance` (finding 8 of the design review) about 5 min 30 s.
 
 ## Blocks

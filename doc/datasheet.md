@@ -23,23 +23,24 @@ names the run that made its figures.
 
 ## Static and dynamic performance
 
-From the `signoff run` of CI (`make test`), on the schematic with estimated wire loads,
+From the `signoff run` of CI (`make test`) on commit 8db0c9d, on the schematic with estimated wire loads,
 with two fixed-seed mismatch samples where the row is statistical. Worst over the corners
 tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 105 C) unless noted.
 
 | parameter | conditions | value | limit | unit |
 |---|---|---|---|---|
 | unit current | full scale over 255, tt | 1.999 | 1.96 to 2.04 | uA |
-| code error, clocked | every carry at 50 MS/s, no mismatch | 0.108 | 0.5 | LSB |
+| code error, clocked | every carry at 50 MS/s, no mismatch | 0.060 | 0.5 | LSB |
 | INL before trim | tt, 27 C, seeds 1 and 2 | 0.448, 0.227 | | LSB |
 | INL after trim | -40, 27 and 105 C, every corner | 0.236 | 0.5 | LSB |
-| INL drift from 27 C | -40 and 105 C, selection unchanged | 0.042 | 0.15 | LSB |
-| test-mode reading error | worst spare, percent of a unit | 0.092 | 1 | % |
-| disturbance rejection | two trimmed unary cells, 1 kHz to 100 MHz | 57.5 | at least 40 | dB |
-| full-scale settling | to 0.5 LSB from the falling CLK edge | 7.27 | 12 | ns |
-| gate crossing | U8, slow corner | 42 | 150 | mV |
+| INL drift from 27 C | -40 and 105 C, selection unchanged | 0.041 | 0.15 | LSB |
+| test-mode reading error | worst spare, percent of a unit | 0.091 | 1 | % |
+| disturbance rejection | two trimmed unary cells, 1 kHz to 100 MHz | 58.2 | at least 40 | dB |
+| full-scale settling | to 0.5 LSB from the falling CLK edge | 7.30 | 12 | ns |
+| settling tail | error 19 ns after the falling CLK edge | 0.010 | | LSB |
+| gate crossing | U8, slow corner | 41 | 150 | mV |
 | headroom | least Vds - Vdsat at full scale | 59.5 | at least 0 | mV |
-| power | 4.69 MHz full-scale sine, tt | 0.873 | 1.8 | mW |
+| power | 4.69 MHz full-scale sine, tt | 0.902 | 1.8 | mW |
 
 The rows asking for the extracted unary array (disturbance, settling) are judged on its
 schematic until the cell is drawn. SFDR and the model's agreement wait for the model.
