@@ -3,3 +3,4 @@ from .plan import (ALL_CELLS, CELL, CELLS, PLAN_NAMES, SELECT_BITS, Cell, Readin
                    parse_selection, reading_plan, selection_string)
 from .trim import CellTrim, Trim, best_subset, mean_unit, trim, unit_readings
 from .values import check_curve, check_readings, load_curve, load_readings
+from .reach import Reach, trim_reach

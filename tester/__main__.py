@@ -3,6 +3,7 @@ import sys
 
 from .linearity import worst_inl
 from .plan import reading_plan, selection_string
+from .reach import trim_reach
 from .trim import trim
 from .values import load_curve, load_readings
 
@@ -15,6 +16,8 @@ def main(argv=None):
     command.add_argument("readings")
     command = commands.add_parser("inl", help="worst endpoint INL of a curve CSV (code,current_a)")
     command.add_argument("curve")
+    command = commands.add_parser("reach", help="each unary cell's fixed-group error and trim span from a readings CSV")
+    command.add_argument("readings")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "plan":
@@ -26,6 +29,12 @@ def main(argv=None):
             worst = result.worst
             print(f"selection sel149..sel0 {selection_string(result.selection)}")
             print(f"worst cell error {worst.error_lsb:+.4f} LSB in {worst.cell}")
+        elif arguments.command == "reach":
+            reach = trim_reach(load_readings(arguments.readings))
+            print("cell,fixed_error_lsb,low_lsb,high_lsb,at_edge")
+            for cell in reach.values():
+                print(f"{cell.cell},{cell.fixed_error_lsb:+.4f},{cell.low_lsb:+.4f},{cell.high_lsb:+.4f},"
+                      f"{int(cell.at_edge)}")
         else:
             value, code = worst_inl(load_curve(arguments.curve))
             print(f"worst INL {value:.4f} LSB at code {code}")

@@ -55,6 +55,16 @@ The search tries every subset with the default number enabled (12,870 for B3) in
 1e-9 of a mean unit count as equal. The default subset comes first, so it wins any tie it
 is part of.
 
+## Reach
+
+A unary cell's 12 fixed units read as I(S) less the readings of the four spares that S
+enables. The cell's estimate then spans from the fixed group plus its four weakest spares to
+the fixed group plus its four strongest. `low_lsb` and `high_lsb` are the two ends against
+the cell's target, and the fixed group's error is taken against 12 mean units. A cell whose
+target lies outside that span sits at the edge of the trim (`at_edge`), and its residual after
+trim is the nearer end of the span. `down_lsb` and `up_lsb` are the largest excess and
+shortfall of the fixed group that the spares can correct.
+
 ## Figures
 
 | figure | definition |
@@ -80,6 +90,7 @@ Where a worst is picked, the lowest code or the first unit wins a tie.
 | `read_error(test_mode, normal_mode, mean_unit_a)` | `ReadError(worst_pct, unit, errors)` |
 | `load_readings(path)`, `load_curve(path)` | checked readings mapping, 256-current list |
 | `selection_string(selection)`, `parse_selection(text)` | 150 characters, sel149 first, and back |
+| `trim_reach(readings)` | `{"U1": Reach(cell, fixed_error_lsb, low_lsb, high_lsb), ...}` for the unary cells |
 
 `readings` is a mapping of plan name to current in A, or a sequence of 170 currents in plan
 order. A curve is a sequence of 256 currents for codes 0..255. Missing, unknown, duplicate or
@@ -105,6 +116,7 @@ Readings: CSV with header `name,current_a`, one row per plan name. Curves: CSV w
 | `python3 -m tester plan` | the plan as `name,address,selection`, selection sel149 first |
 | `python3 -m tester trim READINGS.csv` | `selection sel149..sel0 <150 bits>` and `worst cell error <+x.xxxx> LSB in <cell>` |
 | `python3 -m tester inl CURVE.csv` | `worst INL <x.xxxx> LSB at code <k>` |
+| `python3 -m tester reach READINGS.csv` | one row a unary cell: `cell,fixed_error_lsb,low_lsb,high_lsb,at_edge` |
 
 A bad file prints `error: ...` on stderr and exits with status 1.
 
