@@ -2,12 +2,14 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CONFIG := signoff/bectrim.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all core synth rtl-test rtl-gates rtl-timing rtl-spice test tolerance plots \
+.PHONY: all core synth layout picture rtl-test rtl-gates rtl-timing rtl-spice test tolerance plots \
 	headroom function settling power testmode linearity disturbance
 
-all: core synth
+all: core synth layout
 
 core: spice/core.sp spice/bectrim.sp benches/normal_levels.sp
 
@@ -26,6 +28,17 @@ build/rtl/datapath.sp: rtl/datapath.sv rtl/synth.tcl rtl/spice_netlist.py
 	mkdir -p build/rtl
 	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -c rtl/synth.tcl
 	python3 rtl/spice_netlist.py build/rtl/datapath.json $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+layout: build/layout/unary_cell.gds
+
+build/layout/unary_cell.gds: layout/unary_cell.py
+	mkdir -p build/layout
+	$(KLAYOUT) -r layout/unary_cell.py -rd output=$@
+
+picture: doc/unary_cell.png
+
+doc/unary_cell.png: build/layout/unary_cell.gds layout/picture.py
+	$(KLAYOUT) -r layout/picture.py -rd source=$< -rd output=$@
 
 rtl-test:
 	mkdir -p build/rtl
@@ -47,8 +60,8 @@ headroom function settling power testmode linearity disturbance: all
 
 test: all rtl-test
 	python3 -m pytest -q tests
-	signoff run $(CONFIG)
-	@echo; echo "pending:"; cat signoff/pending
+	@failed=0; for config in $(CONFIGS); do signoff run $$config || failed=1; done; \
+	echo; echo "pending:"; cat signoff/pending; exit $$failed
 
 # finding 8: the static benches again at reltol 1e-7, to set against the 1e-6 figures of CI
 tolerance: all

@@ -1,8 +1,6 @@
-import sys
-
 import pya
 
-ACTIV, GATPOLY, CONT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
+GATPOLY, CONT, NWELL = (5, 0), (6, 0), (31, 0)
 METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
 LABEL = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
 
@@ -62,7 +60,6 @@ class Drawing:
         self.box(METAL2, x1, y - 0.15, x2, y + 0.15)
 
     def gate_contact(self, x1, x2, y):
-        """Contacts on a poly pad already drawn, spread over x1 to x2, with their Metal1."""
         count = max(1, int((x2 - x1 + 0.18) / 0.38))
         span = count * 0.16 + (count - 1) * 0.22
         start = (x1 + x2 - span) / 2
@@ -121,7 +118,7 @@ def tile(drawing, x, y, spare):
 
 
 def fingers(drawing, x, y, w, l, count):
-    """A multi-finger device: gate bar and pad on the left below, sources down, drains up."""
+    # gate bar and pad below on the left, sources wired below, drains above
     width = w / count
     drawing.device(x, y, f"{w:g}u", f"{l:g}u", count)
     last = x + 0.34 + l + (count - 1) * (l + 0.38)
@@ -175,8 +172,8 @@ def build(path):
                     drawing.label(METAL1, "drain1", x + UNIT_X + 0.15, y + UNIT_Y + 1.0)
                 continue
             edge = LEFT_EDGE if column < COLUMNS // 2 else RIGHT_EDGE
-            for name, track, gate_x in ((f"selb{spare}", "on_select", x + 0.405), (f"sel{spare}", "off_select", x + 0.405)):
-                drawing.track(y + TRACK[track], min(edge, gate_x - 0.2), max(edge, gate_x + 0.2))
+            for name, track in ((f"selb{spare}", "on_select"), (f"sel{spare}", "off_select")):
+                drawing.track(y + TRACK[track], min(edge, x + 0.2), max(edge, x + 0.6))
                 drawing.label(METAL2, name, edge + (0.2 if edge < 0 else -0.2), y + TRACK[track])
 
         drawing.track(y + TRACK["vdda"], TRUNK["VDDA"] - 0.3, TRUNK["VDDA_right"] + 0.3)
@@ -213,7 +210,7 @@ def build(path):
             drawing.track(drains[2], drains[0] - 0.2, drains[1] + 0.2)
             drawing.label(METAL2, output, (drains[0] + drains[1]) / 2, drains[2])
 
-    # well taps below the switches, each 1.8 um inside the well so that its buried layer merges with the one the deck derives
+    # well taps below the switches
     bottom_tap = -10.0
     for side in ("VDDA", "VDDA_right"):
         ntap(drawing, TRUNK[side], bottom_tap)
@@ -227,12 +224,13 @@ def build(path):
             drawing.via2(x, y)
         drawing.label(METAL3, name.removesuffix("_right"), x, (low + high) / 2)
 
-    # one well under everything
+    # One well under everything. Its edge stays 1.8 um from each tap's centre, so that the tap's
+    # buried layer lies inside the one that the deck derives from the well (NBL.a).
     top_tap = (ROWS - 1) * PITCH_Y + TRACK["vdda"]
     drawing.box(NWELL, LEFT_EDGE, bottom_tap - 1.8, RIGHT_EDGE, top_tap + 1.8)
 
     layout.write(path)
 
 
-if __name__ == "__main__" or "output" in globals():
-    build(globals().get("output") or sys.argv[-1])
+# klayout -zz -r layout/unary_cell.py -rd output=FILE.gds
+build(output)
