@@ -1,21 +1,31 @@
 .subckt bias VDDA VSSA IREF vbu vbc
 
-* reference, ten units behind their cascode
-xreference_unit    reference_source vbu VDDA             VDDA sg13_lv_pmos w=2u l=0.7u m=10   $ 20 uA is ten units
-xreference_cascode vbu              vbc reference_source VDDA sg13_lv_pmos w=1u l=0.3u m=10   $ array cascode density
-* IREF is drawn out of the pin, so vbu sits one Vsg below VDDA and the reference unit
-* sees the same Vsd as every array unit behind vbc.
-xpin_resistor vbu IREF VSSA rppd w=0.5u l=1.5u   $ keeps the pad and its wiring off vbu
+* reference
+* The reference units sit behind a select switch and a cascode like the array's, at the array's
+* density, so they see the Vsd of every array unit.
+xreference_unit    reference_drain  vbu  VDDA             VDDA sg13_lv_pmos w=2u l=0.7u m=8    $ 16 of the 20 uA
+xreference_select  reference_source VSSA reference_drain  VDDA sg13_lv_pmos w=1u l=0.13u m=8   $ the select pair's on half
+xreference_cascode reference_out    vbc  reference_source VDDA sg13_lv_pmos w=1u l=0.3u m=8
+* With vbu on the cascode's drain, the cascode would get a unit's Vsg less the unit's Vsd, 0.38 V
+* less 0.26 V at ff, 1.32 V and 105 C, under its 0.18 V Vdsat. The shift units' current through
+* the resistor holds the drain 0.15 to 0.19 V below vbu instead.
+xshift_unit     vbu vbu           VDDA VDDA sg13_lv_pmos w=2u l=0.7u m=2   $ unit copies, so IREF still sets the unit current
+xshift_resistor vbu reference_out VSSA rppd w=0.5u l=80u                   $ 42 kohm, rppd for its flat temperature coefficient
+xpin_resistor   reference_out IREF VSSA rppd w=0.5u l=1.5u                 $ keeps the pad and its wiring off the reference
+* Capacitance on IREF lets reference_out lag vbu. vbu's impedance, 3.3 to 4.5 kohm, then peaks at
+* 4 to 8 MHz, up to 1.5 times higher with 0.5 pF on the pin and 2.4 times with 2 pF.
 
 * cascode gate
-* A full-scale step kicks vbc through the cascodes' gate capacitance, about 0.8 pF in all, and
-* vbc recovers through the diode's 1/gm. At 4 uA that left a 20 ns tail of 0.05 LSB at IOUTP,
-* so the branch runs at 16 uA with every device four times as wide, at the same voltages.
-xcopy_unit    copy_source vbu    VDDA        VDDA sg13_lv_pmos w=2u l=0.7u m=8   $ 16 uA copy of the reference
-xcopy_cascode mirror      vbc    copy_source VDDA sg13_lv_pmos w=1u l=0.3u m=8
-xmirror_in    mirror      mirror VSSA        VSSA sg13_lv_nmos w=1u l=1u m=8     $ long for matching
-xmirror_out   vbc         mirror VSSA        VSSA sg13_lv_nmos w=1u l=1u m=8
-* The weak diode puts vbc at VDDA less the unit's Vsd and the cascode's Vsg.
-xcascode_diode vbc vbc VDDA VDDA sg13_lv_pmos w=0.5u l=1.2u m=4   $ unit and cascode margins balanced at ss
+* vbc is one Vsg of a diode below VDDA. The diode has the array cascode's geometry at nine times
+* its density, so the unit's Vsd is the difference of the Vsg of like devices, which follows the
+* unit's Vdsat over process and temperature.
+xcopy_unit     copy_drain  vbu    VDDA        VDDA sg13_lv_pmos w=2u l=0.7u m=9
+xcopy_select   copy_source VSSA   copy_drain  VDDA sg13_lv_pmos w=1u l=0.13u m=9
+xcopy_cascode  mirror      vbc    copy_source VDDA sg13_lv_pmos w=1u l=0.3u m=9
+xmirror_in     mirror      mirror VSSA        VSSA sg13_lv_nmos w=1u l=1u m=9     $ long for matching
+xmirror_out    vbc         mirror VSSA        VSSA sg13_lv_nmos w=1u l=1u m=9
+xcascode_diode vbc         vbc    VDDA        VDDA sg13_lv_pmos w=1u l=0.3u m=1   $ 18 uA: unit 42 mV, cascode 49 mV over Vdsat at ss, 1.08 V, 105 C
+* A full-scale step kicks vbc through the cascodes' gate capacitance, about 0.8 pF in all, and vbc
+* recovers through the diode's 1/gm, 8 to 11 kohm at 18 uA.
 
 .ends
