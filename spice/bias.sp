@@ -10,7 +10,7 @@ xreference_cascode reference_out    vbc  reference_source VDDA sg13_lv_pmos w=1u
 * less 0.26 V at ff, 1.32 V and 105 C, under its 0.18 V Vdsat. The shift units' current through
 * the resistor holds the drain 0.15 to 0.19 V below vbu instead.
 xshift_unit     vbu vbu           VDDA VDDA sg13_lv_pmos w=2u l=0.7u m=2   $ unit copies, so IREF still sets the unit current
-xshift_resistor vbu reference_out VSSA rppd w=0.5u l=80u                   $ 42 kohm, rppd for its flat temperature coefficient
+xshift_resistor vbu reference_out VSSA rppd w=0.5u l=80u                   $ 41 kohm, rppd for its flat temperature coefficient
 xpin_resistor   reference_out IREF VSSA rppd w=0.5u l=1.5u                 $ keeps the pad and its wiring off the reference
 * Capacitance on IREF lets reference_out lag vbu. vbu's impedance, 3.3 to 4.5 kohm, then peaks at
 * 4 to 8 MHz, up to 1.5 times higher with 0.5 pF on the pin and 2.4 times with 2 pF.
@@ -24,8 +24,8 @@ xcopy_select   copy_source VSSA   copy_drain  VDDA sg13_lv_pmos w=1u l=0.13u m=9
 xcopy_cascode  mirror      vbc    copy_source VDDA sg13_lv_pmos w=1u l=0.3u m=9
 xmirror_in     mirror      mirror VSSA        VSSA sg13_lv_nmos w=1u l=1u m=9     $ long for matching
 xmirror_out    vbc         mirror VSSA        VSSA sg13_lv_nmos w=1u l=1u m=9
-xcascode_diode vbc         vbc    VDDA        VDDA sg13_lv_pmos w=1u l=0.3u m=1   $ 18 uA: unit 42 mV, cascode 49 mV over Vdsat at ss, 1.08 V, 105 C
+xcascode_diode vbc         vbc    VDDA        VDDA sg13_lv_pmos w=1u l=0.3u m=1   $ 19 uA at tt: unit 42 mV, cascode 49 mV over Vdsat at ss, 1.08 V, 105 C
 * A full-scale step kicks vbc through the cascodes' gate capacitance, about 0.8 pF in all, and vbc
-* recovers through the diode's 1/gm, 8 to 11 kohm at 18 uA.
+* recovers through the diode's 1/gm, 8 to 11 kohm at its 16 to 21 uA.
 
 .ends
