@@ -45,7 +45,7 @@ set num_threads=1
 option reltol=1e-6
 op
 
-* U8, which will be drawn, read from its nets; Vdsat from the same device in B3
+* U8 from its nets, since it will be drawn, with Vdsat from the same device in B3
 let unit = v(VDDA) - v(xcore.xU8.drain1) - @n.xcore.xb3.xunit1.nsg13_lv_pmos[vdss]
 let cascode = v(xcore.xU8.cascode_source) - v(xcore.xU8.cascode_drain) - @n.xcore.xb3.xcascode.nsg13_lv_pmos[vdss]
 let switch = v(xcore.xU8.cascode_drain) - v(IOUTP) - @n.xcore.xb3.xdata_p.nsg13_lv_pmos[vdss]
