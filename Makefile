@@ -4,8 +4,8 @@ STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CONFIG := signoff/bectrim.toml
 CORNER ?= tt
 
-.PHONY: all core synth rtl-test rtl-gates rtl-timing rtl-spice test tolerance plots \
-	headroom function settling power testmode linearity disturbance
+.PHONY: all core synth rtl-test rtl-gates rtl-timing rtl-spice test tolerance plots linearity-direct \
+	linearity-compare headroom function settling power testmode linearity disturbance
 
 all: core synth
 
@@ -49,6 +49,17 @@ test: all rtl-test
 	python3 -m pytest -q tests
 	signoff run $(CONFIG)
 	@echo; echo "pending:"; cat signoff/pending
+
+# the linearity curves as one .dc sweep of the codes, against the cell sweeps that CI uses
+DIRECT := build/linearity-direct/$(CORNER)
+FAST := build/linearity-fast/$(CORNER)
+linearity-direct: all
+	BECTRIM_CURVE=direct signoff sim $(CONFIG) linearity --corner $(CORNER) --samples 2 --out $(DIRECT)
+
+linearity-compare: all
+	test -d $(DIRECT)/spec/linearity || { echo "run make linearity-direct CORNER=$(CORNER) first"; exit 1; }
+	signoff sim $(CONFIG) linearity --corner $(CORNER) --samples 2 --out $(FAST)
+	python3 benches/compare_curves.py $(FAST)/spec/linearity $(DIRECT)/spec/linearity
 
 # finding 8: the static benches again at reltol 1e-7, to set against the 1e-6 figures of CI
 tolerance: all

@@ -1,52 +1,113 @@
 import os
+import sys
 
 from static_deck import code_order, simulate, state
-from tester import default_selection, endpoint_inl, inl_drift, reading_plan, trim, worst_inl
+from tester import CELLS, default_selection, endpoint_inl, inl_drift, reading_plan, trim, worst_inl
+from transfer import reading_error, transfer_curve
 
 # the tester trims every die at 27 C and 1.2 V, whatever the corner's supply and temperature
 TRIM_VOLTS = 1.2
 TRIM_TEMP = 27
 HOT = 105
 COLD = -40
+TEMPS = (COLD, TRIM_TEMP, HOT)
+
+# Output voltages of the cell sweeps: full scale sits between 0.19 and 0.22 V at every corner.
+SWEEP = [step / 100 for step in range(26)]
+LOAD_OHMS = 400
+GUARD_VOLTS = 0.1
+# Address 19 names no cell, so every cell parks and IOUT_TEST carries only the leakage of the off test switches,
+# 0.17% of a unit at tt and 105 C; it is taken off each reading.
+NO_CELL = 19
+# another die (another instance order) misses by about 10% of a unit
+GUARD_UNITS = 0.01
 
 vdd = float(os.environ["SIGNOFF_VDD"])
 folder = os.environ.get("SIGNOFF_DIR", ".")
+direct = os.environ.get("BECTRIM_CURVE", "fast") == "direct"
+if os.environ.get("BECTRIM_CURVE", "fast") not in ("fast", "direct"):
+    sys.exit("BECTRIM_CURVE is fast or direct")
 
 plan = reading_plan()
 readings = [state(TRIM_VOLTS, selection=reading.selection, address=reading.address) for reading in plan]
 measured = simulate({"readings": (readings, TRIM_VOLTS, (TRIM_TEMP,), "bectrim trim readings")})["readings"]
 result = trim({reading.name: current[1] for reading, current in zip(plan, measured[TRIM_TEMP])})
 
-codes = code_order()
-trimmed = [state(vdd, code, result.selection) for code in codes]
-# Each code is solved hot first, where a driver flip converges in fewer iterations, and then
-# carried to 27 C or -40 C; both decks draw the hot curve, which must agree.
-decks = {"warm": (trimmed, vdd, (HOT, TRIM_TEMP), "bectrim transfer curves, trimmed, 105 C and 27 C"),
-         "cold": (trimmed, vdd, (HOT, COLD), "bectrim transfer curves, trimmed, 105 C and -40 C")}
-# the untrimmed curve is for the datasheet and costs a third of the run, so only tt draws it
+# the untrimmed curve is for the datasheet, so only tt draws it
+wanted = {f"after_{temp}": (result.selection, temp) for temp in TEMPS}
 if os.environ.get("SIGNOFF_CORNER") == "tt":
-    decks["before"] = ([state(vdd, code, default_selection()) for code in codes], vdd, (HOT, TRIM_TEMP),
-                       "bectrim transfer curves, reset selection, 105 C and 27 C")
+    wanted["before"] = (default_selection(), TRIM_TEMP)
 
 
-def curve_of(currents):
-    curve = [0.0] * 256
-    for code, current in zip(codes, currents):
-        curve[code] = current[0]
-    return curve
+def opposite(volts):
+    """IOUTN near where it sits while IOUTP is at volts, so that the off switches leak as they do at that code."""
+    return round(max(255 * result.mean_unit_a * LOAD_OHMS - volts, 0.0), 4)
 
 
-solved = simulate(decks)
-curves = {f"after_{HOT}": curve_of(solved["warm"][HOT]), f"after_{TRIM_TEMP}": curve_of(solved["warm"][TRIM_TEMP]),
-          f"after_{COLD}": curve_of(solved["cold"][COLD])}
-if "before" in solved:
-    curves["before"] = curve_of(solved["before"][TRIM_TEMP])
-again = curve_of(solved["cold"][HOT])
-if max(abs(a - b) for a, b in zip(again, curves[f"after_{HOT}"])) > 1e-10:
-    raise SystemExit("the two 105 C curves differ by more than 0.1 nA: the sweep found two operating points")
+def fast_curves():
+    """Each cell's IOUTP current against the IOUTP voltage, steered there and steered away, met with the load's
+    current at every code; no driver flips during a sweep."""
+    count = len(SWEEP)
+    decks = {}
+    for name, (selection, temp) in wanted.items():
+        points = [state(vdd, selection=selection, address=address, output=(GUARD_VOLTS, GUARD_VOLTS))
+                  for address in [NO_CELL] + list(range(len(CELLS)))]
+        points += [state(vdd, 255, selection, output=(volts, opposite(volts))) for volts in SWEEP]
+        points += [state(vdd, 0, selection, output=(volts, opposite(volts))) for volts in SWEEP]
+        decks[name] = (points, vdd, (temp,), f"bectrim cell currents against IOUTP, {name}, {temp} C")
+    curves = {}
+    worst = 0.0
+    for name, by_temp in simulate(decks).items():
+        rows = by_temp[wanted[name][1]]
+        tests = [row[1] - rows[0][1] for row in rows[1:1 + len(CELLS)]]
+        steered_p, steered_n = rows[1 + len(CELLS):1 + len(CELLS) + count], rows[1 + len(CELLS) + count:]
+        for row in steered_p + steered_n:
+            if abs(sum(row[3:]) - row[0]) > 1e-10:
+                sys.exit(f"{name}: the cells' IOUTP currents do not add up to the core's")
+        to_p = [[row[3 + index] for row in steered_p] for index in range(len(CELLS))]
+        to_n = [[row[3 + index] for row in steered_n] for index in range(len(CELLS))]
+        error, cell = reading_error(SWEEP, to_p, tests, sum(tests) / 255, GUARD_VOLTS)
+        if error > GUARD_UNITS:
+            sys.exit(f"{name}: {CELLS[cell].name} at {GUARD_VOLTS} V is {error * 100:.2f}% of a unit off its test-mode "
+                     "reading, so the sweep ran on another die")
+        worst = max(worst, error)
+        curves[name] = transfer_curve(SWEEP, to_p, to_n, [row[2] for row in steered_p])
+    print(f"curve_reading_error_pct = {worst * 100:.5f}")
+    return curves
 
-temps = (COLD, TRIM_TEMP, HOT)
-after = {temp: worst_inl(curves[f"after_{temp}"])[0] for temp in temps}
+
+def direct_curves():
+    """The codes as one .dc sweep of the whole DAC in an order that flips one driver a step."""
+    codes = code_order()
+
+    def curve_of(currents):
+        curve = [0.0] * 256
+        for code, current in zip(codes, currents):
+            curve[code] = current[0]
+        return curve
+
+    trimmed = [state(vdd, code, result.selection) for code in codes]
+    # Each code is solved hot first, where a driver flip converges in fewer iterations, and then carried to
+    # 27 C or -40 C; both decks draw the hot curve, which must agree.
+    decks = {"warm": (trimmed, vdd, (HOT, TRIM_TEMP), "bectrim transfer curves, trimmed, 105 C and 27 C"),
+             "cold": (trimmed, vdd, (HOT, COLD), "bectrim transfer curves, trimmed, 105 C and -40 C")}
+    if "before" in wanted:
+        decks["before"] = ([state(vdd, code, default_selection()) for code in codes], vdd, (HOT, TRIM_TEMP),
+                           "bectrim transfer curves, reset selection, 105 C and 27 C")
+    solved = simulate(decks)
+    curves = {f"after_{HOT}": curve_of(solved["warm"][HOT]), f"after_{TRIM_TEMP}": curve_of(solved["warm"][TRIM_TEMP]),
+              f"after_{COLD}": curve_of(solved["cold"][COLD])}
+    if "before" in solved:
+        curves["before"] = curve_of(solved["before"][TRIM_TEMP])
+    again = curve_of(solved["cold"][HOT])
+    if max(abs(a - b) for a, b in zip(again, curves[f"after_{HOT}"])) > 1e-10:
+        sys.exit("the two 105 C curves differ by more than 0.1 nA: the sweep found two operating points")
+    return curves
+
+
+curves = direct_curves() if direct else fast_curves()
+
+after = {temp: worst_inl(curves[f"after_{temp}"])[0] for temp in TEMPS}
 drift = max(inl_drift(curves[f"after_{temp}"], curves[f"after_{TRIM_TEMP}"])[0] for temp in (COLD, HOT))
 
 if "before" in curves:

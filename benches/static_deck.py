@@ -8,8 +8,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from tester.plan import ALL_CELLS, CELLS, SELECT_BITS, default_selection  # noqa: E402
+from transfer import CELL_COUNT, steered  # noqa: E402
 
-CELL_COUNT = len(CELLS)
 TEST_VOLTS = 0.1
 
 # A driver flipping in a .dc step leaves Newton without limiting on the kit's OSDI devices, and
@@ -18,15 +18,12 @@ TEST_VOLTS = 0.1
 OPTIONS = f"reltol={os.environ.get('BECTRIM_RELTOL', '1e-6')} rshunt=3e12"
 
 
-def state(vdd, code=0, selection=None, address=None):
-    """Levels of every core input for one point: normal mode at a code, or test mode at an address."""
+def state(vdd, code=0, selection=None, address=None, output=None):
+    """Levels of every core input for one point: normal mode at a code, or test mode at an address; output, if
+    given, holds IOUTP and IOUTN at its two voltages."""
     selection = default_selection() if selection is None else selection
     levels = {"tm": vdd if address is not None else 0.0}
-    for index in range(CELL_COUNT):
-        if index < 4:
-            on = (code >> index) & 1
-        else:
-            on = (code >> 4) > index - 4
+    for index, on in enumerate(steered(code)):
         levels[f"cell{index}"] = vdd * on if address is None else 0.0
         tested = address is not None and address in (ALL_CELLS, index)
         parked = address is not None and not tested
@@ -35,6 +32,8 @@ def state(vdd, code=0, selection=None, address=None):
     for bit in range(SELECT_BITS):
         levels[f"sel{bit}"] = vdd * selection[bit]
         levels[f"selb{bit}"] = vdd * (1 - selection[bit])
+    if output is not None:
+        levels["held_p"], levels["held_n"] = output
     return levels
 
 
@@ -73,7 +72,8 @@ def sources(states):
 
 def deck(states, vdd, temps, title):
     """A static deck that sweeps the points of states at one or two temperatures, writing IOUTP and IOUT_TEST
-    currents."""
+    currents; where states hold the outputs, also the load's IOUTP current and each cell's."""
+    held = "held_p" in states[0]
     ports = core_ports()
     lines = [title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
              f".include {ROOT / 'spice' / 'core.sp'}", ""]
@@ -85,9 +85,12 @@ def deck(states, vdd, temps, title):
     for start in range(0, len(ports), 12):
         lines.append("+ " + " ".join(ports[start:start + 12]))
     lines.append("+ core")
-    lines += ["vsense_p core_p IOUTP 0", "vsense_n core_n IOUTN 0", "xload IOUTP IOUTN VSSA load",
-              "cpad_p IOUTP VSSA 2p", "cpad_n IOUTN VSSA 2p",
+    lines += ["vsense_p core_p IOUTP 0", "vsense_n core_n IOUTN 0", "xload load_p load_n VSSA load",
+              "vload_p IOUTP load_p 0", "vload_n IOUTN load_n 0", "cpad_p IOUTP VSSA 2p", "cpad_n IOUTN VSSA 2p",
               f"vtest IOUT_TEST VSSA {TEST_VOLTS}", "vdump DUMP VSSA 0", ""]
+    if held:
+        # the load stays in the deck, after the core as in every deck of the run, so that it keeps its draws
+        lines += ["vhold_p held_p IOUTP 0", "vhold_n held_n IOUTN 0", ""]
     lines += [".control", "set num_threads=1", f"option {OPTIONS} temp={temps[0]:g}", "set wr_singlescale"]
     if len(temps) == 1:
         lines.append(f"dc vindex 0 {len(states) - 1} 1")
@@ -96,7 +99,10 @@ def deck(states, vdd, temps, title):
         # step to the next code flips a driver, so the cold curve costs a third of a sweep of its own.
         first, second = temps
         lines.append(f"dc TEMP {first:g} {second:g} {second - first:g} vindex 0 {len(states) - 1} 1")
-    lines += ["wrdata points.txt i(vsense_p) i(vtest)", ".endc", ".end"]
+    columns = ["i(vsense_p)", "i(vtest)"]
+    if held:
+        columns += ["i(vload_p)"] + [f"i(v.xcore.vsense_p_{cell.name.lower()})" for cell in CELLS]
+    lines += [f"wrdata points.txt {' '.join(columns)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -116,8 +122,7 @@ def start(text, name):
 
 
 def finish(folder, process, count, temps):
-    """IOUTP and IOUT_TEST currents out of the core, one pair a point for each temperature; any ngspice failure
-    is fatal."""
+    """The written currents, one tuple a point for each temperature; any ngspice failure is fatal."""
     code = process.wait()
     log = (folder / "deck.log").read_text()
     if code != 0 or "Error" in log or "error:" in log:
@@ -129,23 +134,23 @@ def finish(folder, process, count, temps):
     if not path.exists():
         sys.exit(f"no output {path}")
     rows = [row.split() for row in path.read_text().splitlines() if row.strip()]
-    if len(rows) != count * len(temps) or any(len(row) != 3 for row in rows):
-        sys.exit(f"{path}: {len(rows)} points, expected {count * len(temps)} of three columns")
+    columns = len(rows[0]) if rows else 0
+    if len(rows) != count * len(temps) or columns < 3 or any(len(row) != columns for row in rows):
+        sys.exit(f"{path}: {len(rows)} points, expected {count * len(temps)} of equal columns")
     if len(temps) == 1:
-        return {temps[0]: [(float(row[1]), float(row[2])) for row in rows]}
+        return {temps[0]: [tuple(float(value) for value in row[1:]) for row in rows]}
     currents = {}
     for index, temp in enumerate(temps):
         block = rows[index::len(temps)]
         if any(abs(float(row[0]) - temp) > 1e-6 for row in block):
             sys.exit(f"{path}: points out of temperature order")
-        currents[temp] = [(float(row[1]), float(row[2])) for row in block]
+        currents[temp] = [tuple(float(value) for value in row[1:]) for row in block]
     return currents
 
 
 def simulate(decks):
-    """Runs the named decks, each (states, vdd, temps, title), side by side with one ngspice thread each, and
-    returns their currents by temperature."""
-    started = {name: (start(deck(*arguments), name), len(arguments[0]), arguments[2])
-               for name, arguments in decks.items()}
-    return {name: finish(folder, process, count, temps)
-            for name, ((folder, process), count, temps) in started.items()}
+    """Runs the named decks, each (states, vdd, temps, title), one after another, and returns their currents by
+    temperature."""
+    # sign-off already spreads runs over the cores, so a second process here only slows every run
+    return {name: finish(*start(deck(*arguments), name), len(arguments[0]), arguments[2])
+            for name, arguments in decks.items()}

@@ -32,11 +32,14 @@ def core():
         out.append(f"* {name}")
         out.append(f"xdriver_{name} VDDA VSSA CLK cell{index} tm gp_{name} gn_{name} driver")
         pins = ["VDDA", "VSSA", "vbu", "vbc"] + sel + selb + [f"gp_{name}", f"gn_{name}", f"tstb{index}", f"prkb{index}",
-                                                              "IOUTP", "IOUTN", "IOUT_TEST", "DUMP"]
+                                                              f"ioutp_{name}", f"ioutn_{name}", "IOUT_TEST", "DUMP"]
         out.append(f"x{name}")
         for start in range(0, len(pins), 12):
             out.append("+ " + " ".join(pins[start:start + 12]))
         out.append(f"+ {kind}")
+        # sources draw no mismatch numbers, so reading each cell's output leaves every die as it was
+        out.append(f"vsense_p_{name} ioutp_{name} IOUTP 0")
+        out.append(f"vsense_n_{name} ioutn_{name} IOUTN 0")
         out.append(f"cgp_{name} gp_{name} VSSA {CELL_WIRES['gp']}f")
         out.append(f"cgn_{name} gn_{name} VSSA {CELL_WIRES['gn']}f")
         out.append("")
@@ -58,13 +61,14 @@ def bectrim():
     out.append(".subckt bectrim")
     out += continued(ports)
     out.append("")
-    out.append("xdatapath")
-    out += continued(["VDDD", "VSSD", "CLK", "RST_N"] + code + bus("cell", 19))
-    out.append("+ datapath")
+    # the core comes first, so that a change in the logic cannot move the core's mismatch draws
     out.append("xcore")
     out += continued(["VDDA", "VSSA", "IREF", "CLK", "tm"] + bus("cell", 19) + levels[1:]
                      + ["IOUTP", "IOUTN", "IOUT_TEST", "DUMP"])
     out.append("+ core")
+    out.append("xdatapath")
+    out += continued(["VDDD", "VSSD", "CLK", "RST_N"] + code + bus("cell", 19))
+    out.append("+ datapath")
     out.append("")
     out.append("* wire loads")
     for index in range(19):
