@@ -50,11 +50,12 @@ test: all rtl-test
 	signoff run $(CONFIG)
 	@echo; echo "pending:"; cat signoff/pending
 
-# the linearity curves as one .dc sweep of the codes, against the cell sweeps that CI uses
+# the linearity curves as one .dc sweep of the codes, one sample at a time with its decks side by side, and
+# against the cell sweeps that CI uses
 DIRECT := build/linearity-direct/$(CORNER)
 FAST := build/linearity-fast/$(CORNER)
 linearity-direct: all
-	BECTRIM_CURVE=direct signoff sim $(CONFIG) linearity --corner $(CORNER) --samples 2 --out $(DIRECT)
+	BECTRIM_CURVE=direct signoff sim $(CONFIG) linearity --corner $(CORNER) --samples 2 -j 1 --out $(DIRECT)
 
 linearity-compare: all
 	test -d $(DIRECT)/spec/linearity || { echo "run make linearity-direct CORNER=$(CORNER) first"; exit 1; }

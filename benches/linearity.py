@@ -3,6 +3,7 @@ import sys
 
 from static_deck import code_order, simulate, state
 from tester import CELLS, default_selection, endpoint_inl, inl_drift, reading_plan, trim, worst_inl
+from tester.plan import base_name, direct as read_directly, subset_name
 from transfer import reading_error, transfer_curve
 
 # the tester trims every die at 27 C and 1.2 V, whatever the corner's supply and temperature
@@ -14,6 +15,7 @@ TEMPS = (COLD, TRIM_TEMP, HOT)
 
 # Output voltages of the cell sweeps: full scale sits between 0.19 and 0.22 V at every corner.
 SWEEP = [step / 100 for step in range(26)]
+# each load resistor's design value, for where IOUTN sits
 LOAD_OHMS = 400
 GUARD_VOLTS = 0.1
 # Address 19 names no cell, so every cell parks and IOUT_TEST carries only the leakage of the off test switches,
@@ -24,14 +26,15 @@ GUARD_UNITS = 0.01
 
 vdd = float(os.environ["SIGNOFF_VDD"])
 folder = os.environ.get("SIGNOFF_DIR", ".")
-direct = os.environ.get("BECTRIM_CURVE", "fast") == "direct"
-if os.environ.get("BECTRIM_CURVE", "fast") not in ("fast", "direct"):
+method = os.environ.get("BECTRIM_CURVE", "fast")
+if method not in ("fast", "direct"):
     sys.exit("BECTRIM_CURVE is fast or direct")
 
 plan = reading_plan()
 readings = [state(TRIM_VOLTS, selection=reading.selection, address=reading.address) for reading in plan]
 measured = simulate({"readings": (readings, TRIM_VOLTS, (TRIM_TEMP,), "bectrim trim readings")})["readings"]
-result = trim({reading.name: current[1] for reading, current in zip(plan, measured[TRIM_TEMP])})
+trim_readings = {reading.name: current[1] for reading, current in zip(plan, measured[TRIM_TEMP])}
+result = trim(trim_readings)
 
 # the untrimmed curve is for the datasheet, so only tt draws it
 wanted = {f"after_{temp}": (result.selection, temp) for temp in TEMPS}
@@ -44,20 +47,36 @@ def opposite(volts):
     return round(max(255 * result.mean_unit_a * LOAD_OHMS - volts, 0.0), 4)
 
 
+def guard_points(selection, supply):
+    return [state(supply, selection=selection, address=address, output=(GUARD_VOLTS, GUARD_VOLTS))
+            for address in [NO_CELL] + list(range(len(CELLS)))]
+
+
 def fast_curves():
     """Each cell's IOUTP current against the IOUTP voltage, steered there and steered away, met with the load's
     current at every code; no driver flips during a sweep."""
     count = len(SWEEP)
-    decks = {}
+    # The guard readings of a sweep deck come from that deck, so one deck of the same make first repeats the trim's
+    # own readings of each cell at 27 C, 1.2 V and the reset selection: the sweeps run on the die that was trimmed.
+    decks = {"die": (guard_points(default_selection(), TRIM_VOLTS), TRIM_VOLTS, (TRIM_TEMP,),
+                     "bectrim test-mode readings of the trimmed die again")}
     for name, (selection, temp) in wanted.items():
-        points = [state(vdd, selection=selection, address=address, output=(GUARD_VOLTS, GUARD_VOLTS))
-                  for address in [NO_CELL] + list(range(len(CELLS)))]
+        points = guard_points(selection, vdd)
         points += [state(vdd, 255, selection, output=(volts, opposite(volts))) for volts in SWEEP]
         points += [state(vdd, 0, selection, output=(volts, opposite(volts))) for volts in SWEEP]
         decks[name] = (points, vdd, (temp,), f"bectrim cell currents against IOUTP, {name}, {temp} C")
+    solved = simulate(decks)
+    repeated = [row[1] for row in solved.pop("die")[TRIM_TEMP][1:]]
+    first = [trim_readings[subset_name(cell, cell.default_units) if read_directly(cell) else base_name(cell)]
+             for cell in CELLS]
+    error = max(abs(a - b) for a, b in zip(repeated, first)) / result.mean_unit_a
+    if error > GUARD_UNITS:
+        sys.exit(f"a cell's test-mode reading is {error * 100:.2f}% of a unit off the trim's own, so the sweeps ran "
+                 "on another die")
+    print(f"die_reading_error_pct = {error * 100:.5f}")
     curves = {}
     worst = 0.0
-    for name, by_temp in simulate(decks).items():
+    for name, by_temp in solved.items():
         rows = by_temp[wanted[name][1]]
         tests = [row[1] - rows[0][1] for row in rows[1:1 + len(CELLS)]]
         steered_p, steered_n = rows[1 + len(CELLS):1 + len(CELLS) + count], rows[1 + len(CELLS) + count:]
@@ -69,7 +88,7 @@ def fast_curves():
         error, cell = reading_error(SWEEP, to_p, tests, sum(tests) / 255, GUARD_VOLTS)
         if error > GUARD_UNITS:
             sys.exit(f"{name}: {CELLS[cell].name} at {GUARD_VOLTS} V is {error * 100:.2f}% of a unit off its test-mode "
-                     "reading, so the sweep ran on another die")
+                     "reading in the same deck")
         worst = max(worst, error)
         curves[name] = transfer_curve(SWEEP, to_p, to_n, [row[2] for row in steered_p])
     print(f"curve_reading_error_pct = {worst * 100:.5f}")
@@ -94,7 +113,8 @@ def direct_curves():
     if "before" in wanted:
         decks["before"] = ([state(vdd, code, default_selection()) for code in codes], vdd, (HOT, TRIM_TEMP),
                            "bectrim transfer curves, reset selection, 105 C and 27 C")
-    solved = simulate(decks)
+    # a make target, not CI, so its decks run side by side as they did when this was the only curve
+    solved = simulate(decks, together=True)
     curves = {f"after_{HOT}": curve_of(solved["warm"][HOT]), f"after_{TRIM_TEMP}": curve_of(solved["warm"][TRIM_TEMP]),
               f"after_{COLD}": curve_of(solved["cold"][COLD])}
     if "before" in solved:
@@ -105,7 +125,7 @@ def direct_curves():
     return curves
 
 
-curves = direct_curves() if direct else fast_curves()
+curves = direct_curves() if method == "direct" else fast_curves()
 
 after = {temp: worst_inl(curves[f"after_{temp}"])[0] for temp in TEMPS}
 drift = max(inl_drift(curves[f"after_{temp}"], curves[f"after_{TRIM_TEMP}"])[0] for temp in (COLD, HOT))

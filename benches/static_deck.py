@@ -148,9 +148,14 @@ def finish(folder, process, count, temps):
     return currents
 
 
-def simulate(decks):
-    """Runs the named decks, each (states, vdd, temps, title), one after another, and returns their currents by
-    temperature."""
-    # sign-off already spreads runs over the cores, so a second process here only slows every run
-    return {name: finish(*start(deck(*arguments), name), len(arguments[0]), arguments[2])
-            for name, arguments in decks.items()}
+def simulate(decks, together=False):
+    """Runs the named decks, each (states, vdd, temps, title), one after another or all at once, and returns their
+    currents by temperature."""
+    # sign-off already spreads runs over the cores, so in CI a second process here only slows every run
+    if not together:
+        return {name: finish(*start(deck(*arguments), name), len(arguments[0]), arguments[2])
+                for name, arguments in decks.items()}
+    started = {name: (start(deck(*arguments), name), len(arguments[0]), arguments[2])
+               for name, arguments in decks.items()}
+    return {name: finish(folder, process, count, temps)
+            for name, ((folder, process), count, temps) in started.items()}
