@@ -7,7 +7,7 @@ CORNER ?= tt
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: all core synth layout picture rtl-test rtl-gates rtl-timing rtl-spice test tolerance plots \
-	headroom function settling power testmode linearity disturbance
+	linearity-direct linearity-compare headroom function settling power testmode linearity disturbance
 
 all: core synth layout
 
@@ -62,6 +62,18 @@ test: all rtl-test
 	python3 -m pytest -q tests
 	@failed=0; for config in $(CONFIGS); do signoff run $$config || failed=1; done; \
 	echo; echo "pending:"; cat signoff/pending; exit $$failed
+
+# the linearity curves as one .dc sweep of the codes, one sample at a time with its decks side by side, and
+# against the cell sweeps that CI uses
+DIRECT := build/linearity-direct/$(CORNER)
+FAST := build/linearity-fast/$(CORNER)
+linearity-direct: all
+	BECTRIM_CURVE=direct signoff sim $(CONFIG) linearity --corner $(CORNER) --samples 2 -j 1 --out $(DIRECT)
+
+linearity-compare: all
+	test -d $(DIRECT)/spec/linearity || { echo "run make linearity-direct CORNER=$(CORNER) first"; exit 1; }
+	signoff sim $(CONFIG) linearity --corner $(CORNER) --samples 2 --out $(FAST)
+	python3 benches/compare_curves.py $(FAST)/spec/linearity $(DIRECT)/spec/linearity
 
 # finding 8: the static benches again at reltol 1e-7, to set against the 1e-6 figures of CI
 tolerance: all
