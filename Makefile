@@ -7,7 +7,7 @@ CORNER ?= tt
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: all core synth layout picture rtl-test rtl-gates rtl-timing rtl-spice test tolerance plots \
-	linearity-direct linearity-compare headroom function settling power testmode linearity disturbance
+	linearity-direct linearity-compare mismatch headroom function settling power testmode linearity disturbance
 
 all: core synth layout
 
@@ -79,6 +79,12 @@ linearity-compare: all
 tolerance: all
 	BECTRIM_RELTOL=1e-7 signoff sim $(CONFIG) testmode --corner slow --samples 2
 	BECTRIM_RELTOL=1e-7 signoff sim $(CONFIG) linearity --corner slow --samples 2
+
+# ten dies at tt and at the slow corner, for the datasheet's mismatch table
+MISMATCH := build/mismatch
+mismatch: all
+	signoff sim $(CONFIG) linearity testmode disturbance --corner tt,slow --samples 10 --out $(MISMATCH)
+	python3 doc/mismatch.py $(MISMATCH)/spec
 
 # datasheet plots from the runs of the last signoff run
 RUNS := build/signoff/bectrim/spec

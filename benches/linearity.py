@@ -2,7 +2,7 @@ import os
 import sys
 
 from static_deck import code_order, simulate, state
-from tester import CELLS, default_selection, endpoint_inl, inl_drift, reading_plan, trim, worst_inl
+from tester import CELLS, default_selection, endpoint_inl, inl_drift, reading_plan, trim, trim_reach, worst_inl
 from tester.plan import base_name, direct as read_directly, subset_name
 from transfer import reading_error, transfer_curve
 
@@ -144,11 +144,15 @@ rise = sum(inl[16 * group + 15] - inl[16 * group] for group in range(16)) / 16
 print(f"binary_sawtooth_lsb = {abs(rise):.5f}")
 print(f"trim_mean_unit_ua = {result.mean_unit_a * 1e6:.5f}")
 print(f"trim_worst_cell_lsb = {abs(result.worst.error_lsb):.5f}")
+print(f"trim_edge_cells = {sum(cell.at_edge for cell in trim_reach(trim_readings).values())}")
 
 with open(os.path.join(folder, "curves.csv"), "w") as table:
     names = [name for name in ("before", f"after_{COLD}", f"after_{TRIM_TEMP}", f"after_{HOT}") if name in curves]
     table.write("code," + ",".join(names) + "\n")
     for code in range(256):
         table.write(f"{code}," + ",".join(f"{curves[name][code]:.9e}" for name in names) + "\n")
+with open(os.path.join(folder, "readings.csv"), "w") as table:
+    table.write("name,current_a\n")
+    table.write("".join(f"{name},{current!r}\n" for name, current in trim_readings.items()))
 with open(os.path.join(folder, "selection.txt"), "w") as selection:
     selection.write("".join(str(bit) for bit in reversed(result.selection)) + "\n")

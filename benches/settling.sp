@@ -13,6 +13,7 @@ vddd VDDD 0 {vddd}
 vssd VSSD 0 0
 iref IREF VSSA 20u
 rref IREF VSSA 100meg
+cref IREF VSSA 2p   $ pad and wiring of the reference pin
 
 * clock, reset and code through 50 ohm with 0.2 ns edges
 vclock clock_source 0 pulse(0 {vddd} 0 0.2n 0.2n 9.8n 20n)

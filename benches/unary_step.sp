@@ -8,6 +8,7 @@ vdda VDDA 0 {vdd}
 vssa VSSA 0 0
 iref IREF VSSA 20u
 rref IREF VSSA 100meg
+cref IREF VSSA 2p   $ pad and wiring of the reference pin
 
 * clock and data through 50 ohm with 0.2 ns edges; the driver passes d while CLK is low
 vclock clock_source 0 pulse(0 {vdd} 0 0.2n 0.2n 9.8n 20n)
