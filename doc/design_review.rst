@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. The table
 keeps each finding with its failing case, its severity, the fix and the run or test that
-covers it. Cases 9 and 10 came from a second reading of the plan and the specification.
+covers it. Cases 9 and 10 came from a second reading of the plan and the specification,
+and cases 11 to 14 from a review of the first cut with short runs and its waveforms.
 
 .. list-table::
    :header-rows: 1
@@ -66,14 +67,15 @@ covers it. Cases 9 and 10 came from a second reading of the plan and the specifi
      - Vds comes from nets of unary cell U8, Vdsat from the same device at the same
        current density in B3, which stays schematic.
      - ``headroom`` at every corner reads ``v(xcore.xU8.*)`` nets and ``xb3`` device
-       parameters. It runs on the schematic until the cell is drawn.
+       parameters. U8 is the extracted unary cell, whose nets drain1, cascode_source and
+       cascode_drain are labelled in its layout.
    * - 7
      - A 256-code curve of separate operating points takes about 3 minutes, and the
        linearity run 12 to 16 minutes.
      - medium
-     - Transfer curves are one .dc sweep of a code source decoded at the cell inputs, in
-       an order that flips one driver a step, with temperature as the inner sweep (105 C
-       to 27 C in one deck, 105 C to -40 C in another, run side by side).
+     - The first cut drew each curve as one .dc sweep of the codes, flipping one driver a
+       step. That was not enough (case 12); the curves now come from each cell's swept
+       current against its output voltage.
      - The wall time of CI and of its longest run are recorded in the README.
    * - 8
      - At reltol 1e-4 a reading at code 255 is good to 51 nA, 2.6 % of a unit.
@@ -99,3 +101,53 @@ covers it. Cases 9 and 10 came from a second reading of the plan and the specifi
        least 16 points an update, each averaged over its interval, with spurs searched up
        to 25 MHz.
      - Not built yet: ``sfdr_waveform`` in the pending list.
+   * - 11
+     - vbc came from a 0.5/1.2 um diode unlike the 1/0.3 um array cascode, so the unit's Vsd
+       was the difference of two unlike Vsg. The array cascode of U8 fell to -14.4 mV over
+       Vdsat at ss, 1.08 V and 105 C, and the reference cascode, whose Vsd was a unit's Vsg
+       less the unit's Vsd, to -70 mV at tt, 105 C and -127 mV at ff, 1.32 V, 105 C. The
+       headroom row saw only U8, at each corner's own temperature.
+     - medium
+     - vbc comes from a diode of the cascode's own geometry at nine times the array's
+       density, so the unit's Vsd follows its Vdsat. The reference and copy branches carry
+       the select pair's drop. Two diode-connected unit copies push 4 uA through a 41 kohm
+       rppd, which holds the reference cascode's drain 0.15 to 0.19 V below vbu.
+     - ``headroom`` prints every bias device. The project's row ``bias_headroom`` holds the
+       least margin of bias and array at -40, 27 and 105 C at every corner, and the planted
+       fault ``short_shift_resistor`` fails it. The crossed corners (fourteen cases, outside
+       CI) are in the crossed-corner table of the datasheet.
+   * - 12
+     - A clean-clone CI run with two other simulation threads busy hit the 15-minute time-out
+       in 5 of its 6 linearity runs and failed after 47 minutes (134 CPU-minutes). Each
+       transfer curve was a .dc sweep of the codes that flipped a driver at every step.
+     - high
+     - Each cell's current against its output voltage is swept with every cell steered to
+       IOUTP, then to IOUTN, with no driver flipping, and every code is solved against the
+       load's own swept I-V. Command benches run their decks one after another. The logic
+       fault is caught by the datapath's Icarus bench instead of the function deck at every
+       corner.
+     - CI's wall time and CPU time on a busy machine, in the README. ``make
+       linearity-compare`` against ``make linearity-direct`` at the slow corner, seeds 1
+       and 2, after the last netlist change (README, Benches).
+   * - 13
+     - Mismatch is drawn per instance in netlist order, so a deck with fewer instances, or
+       the same ones in another order, is another die. At seed 1 a unit gave 4.518 uA alone
+       and 4.678 uA with one unit ahead of it. A per-cell sweep would not see the die that
+       the tester trimmed.
+     - high
+     - Every deck of a linearity run comes from one core in one order, with 0 V sense
+       sources at each cell's outputs, which draw no numbers. spice/core.py writes xcore
+       ahead of the logic in bectrim.sp. Seed-dependent figures are recorded after the last
+       netlist change.
+     - Every ``linearity`` run checks each cell's swept current at 0.1 V against its
+       test-mode reading in the same deck, and repeats the trim's own readings in a deck of
+       the same make, each within 1 % of a unit, and stops otherwise. ``make mismatch``
+       after the last netlist change (datasheet, Mismatch).
+   * - 14
+     - IOUTP dips by about 10 mV (about 11 LSB) for under 0.5 ns at each full-scale edge,
+       from the gate edges coupling through the data switches. No row covers it.
+     - medium
+     - The real-number model carries each driver's edge charge, taken from a short
+       transient of the drivers and cells at the run's corner.
+     - The covering run belongs to the model, which is not built yet (``model`` and
+       ``sfdr_waveform`` in the pending list).

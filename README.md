@@ -85,15 +85,15 @@ fast corner run alone. The linearity bench alone takes 4 min 43 s for both seeds
 
 | block | file | function |
 |---|---|---|
-| bias | spice/bias.sp | wide-swing cascode bias from IREF: vbu for the units, vbc for the cascodes |
-| unary_cell | spice/unary_cell.sp | 12 fixed and 8 selectable units, select pairs, shared cascode, switch quad |
+| bias | spice/bias.sp | cascode bias from IREF: vbu for the units, vbc for the cascodes from a diode of the cascode's geometry |
+| unary_cell | spice/unary_cell.sp, layout/unary_cell.py | 12 fixed and 8 selectable units, select pairs, shared cascode, switch quad; drawn and extracted |
 | binary1, 2, 4, 8 | spice/binaryN.sp | 2w selectable units, cascode and quad scaled with weight, dummy gates on gp and gn |
 | driver | spice/driver.sp | latched low-crossing driver of one data pair, both switches off in test mode |
 | load | spice/load.sp | two 400 ohm rppd resistors to VSSA |
-| core | spice/core.sp | bias, 19 drivers and 19 cells with estimated wire loads (made by spice/core.py) |
-| bectrim | spice/bectrim.sp | datapath logic and core (made by spice/core.py) |
+| core | spice/core.sp | bias, 19 drivers and 19 cells with a 0 V sense source at each cell output and estimated wire loads outside the cells (made by spice/core.py) |
+| bectrim | spice/bectrim.sp | core and datapath logic, in that order (made by spice/core.py) |
 | datapath | rtl/datapath.sv | input register and thermometer decoder, synthesised to sg13g2_stdcell |
-| tester | tester/ | reading plan, trim search and INL arithmetic of the production test |
+| tester | tester/ | reading plan, trim search, trim reach and INL arithmetic of the production test |
 
 The unit is sg13_lv_pmos 2/0.7 um. At 2 uA its gm/I is 13.1 /V at 27 C and 15.3 /V at
 -40 C, so the kit's mismatch (2.2 mV um threshold, 0.33 % um beta) gives sigma(dI/I) of
@@ -102,13 +102,47 @@ through a select pair (1/0.13 um) to its cell's cascode or to DUMP; fixed units 
 same pair tied on. The cascode is 1/0.3 um and the switches 0.5/0.13 um per enabled unit, so
 every device of a binary cell runs at the unary cell's current density.
 
+The bias takes vbc from a diode of the array cascode's own 1/0.3 um geometry at nine times
+the array's current density, so the unit's Vsd is the difference of the Vsg of like devices
+and follows the unit's Vdsat over process and temperature (41 to 81 mV over it from -40 to
+105 C at every corner). The reference and copy branches carry a select switch like the
+array's, so the reference unit sees an array unit's Vsd. Two diode-connected unit copies
+push 4 uA through a 41 kohm rppd and hold the reference cascode's drain 0.15 to 0.19 V below
+vbu, which keeps that cascode saturated at ff, 1.32 V and 105 C. The bias draws 57 uA at tt.
+
+## Layout
+
+The unary cell is drawn by layout/unary_cell.py with the kit's PCells and straight wires of
+its own (`make layout` writes build/layout/unary_cell.gds). Each unit shares a 2.70 x 6.40
+um tile with its select pair. The 20 tiles form a 4 x 5 array inside a ring of 22 dummy
+units whose drain, gate, source and bulk are VDDA. Rows run from the bottom and F is a fixed
+unit, Sk spare k:
+
+| row | columns 1 to 5 |
+|---|---|
+| 4 | F S5 F S1 F |
+| 3 | S7 F F F S3 |
+| 2 | S2 F F F S6 |
+| 1 | F S0 F S4 F |
+
+The fixed units, the spares, spares 0 to 3 (enabled at reset) and spares 4 to 7 all have
+their centroid at the array's centre. The cascode is 16 fingers of 1 um and each switch 16
+fingers of 0.5 um below the array. Metal2 runs along the rows, Metal3 trunks down the sides,
+and one n-well with 14 taps of 1 um covers the cell. Every port is labelled, and so are the
+probed nets drain1, cascode_source and cascode_drain. The cell is 28.5 x 46.87 um. Its
+DRC, LVS and extraction (capacitance only) run in signoff/unary_cell.toml, and every bench
+of signoff/bectrim.toml simulates the extracted cell; bias, binary cells, drivers and load
+stay schematics.
+
+![unary cell, drawn by make picture from build/layout/unary_cell.gds](doc/unary_cell.png)
+
 ## Ports
 
 | port | direction | description |
 |---|---|---|
 | VDDA, VSSA | supply | 1.08 to 1.32 V, analog |
 | VDDD, VSSD | supply | same range, logic |
-| IREF | input | 20 uA drawn out of the pin |
+| IREF | input | 20 uA drawn out of the pin, which sits about 0.33 V above VSSA at the slow corner and 0.54 V at tt |
 | CLK | input | 50 MHz sample clock, drivers transparent while low |
 | D[7:0] | input | straight binary code, taken on the rising CLK edge |
 | RST_N | input | asynchronous reset of the input register |
@@ -143,35 +177,46 @@ spurs searched up to 25 MHz, so that switch skew reaches the spectrum.
 
 | bench | kind | prints |
 |---|---|---|
-| headroom | deck | `margin_mv`, least Vds - Vdsat of unit, cascode and data switch of U8 at code 255 (Vdsat from B3) |
+| headroom | deck | `margin_mv`, least Vds - Vdsat of unit, cascode and data switch of U8 at code 255 (Vdsat from B3); the margin of every bias device, `bias_margin_mv` and `least_margin_mv` |
 | function | clocked deck | `code_error_lsb` over a sequence with every carry, `unit_ua` from full scale |
 | settling | clocked deck | `time_ns` from the falling CLK edge to the last entry into 0.5 LSB, `crossing_v`, `cascode_margin_mv`, `tail_lsb` 19 ns after the edge |
 | power | clocked deck | `total_mw`, `vdda_mw`, `vddd_mw` over a 4.69 MHz full-scale sine |
 | testmode | command | `read_error_pct`, worst spare's test-mode reading against its normal-mode contribution |
-| linearity | command | `inl_after_lsb` (worst of -40, 27 and 105 C), `inl_drift_lsb`, `inl_before_lsb` (tt only), `binary_sawtooth_lsb` |
+| linearity | command | `inl_after_lsb` (worst of -40, 27 and 105 C), `inl_drift_lsb`, `inl_before_lsb` (tt only), `binary_sawtooth_lsb`, `trim_edge_cells`, the two guard figures |
+| step | deck, unary_cell.toml | `time_ns`, one unary cell through its driver into 400 ohm and 2 pF, from the clock edge to within half a unit |
 | disturbance | command | `rejection_db`, two trimmed unary cells, 10 fF from a source onto vbu, 1 kHz to 100 MHz |
 
 Static benches (headroom, testmode, linearity, disturbance) hold CLK low, drive the core's
 cell inputs directly and run at reltol 1e-6. Currents are read by 0 V sources between core
 and load. Clocked benches run the datapath as its synthesised netlist on the kit's cell
-SPICE, from a 50 ohm clock with 0.2 ns edges, at reltol 1e-4 with method gear.
+SPICE, from a 50 ohm clock with 0.2 ns edges, at reltol 1e-4 with method gear, with 2 pF on
+the reference pin. A command bench runs its decks one after another.
 
 The linearity bench trims every die from 170 test-mode readings at 27 C and 1.2 V and keeps
-the selection at the corner's supply and at -40, 27 and 105 C. Its transfer curves are .dc
-sweeps of a code source decoded at the cell inputs, in an order that flips one driver a
-step, with temperature as the inner sweep: each code is solved at 105 C and carried to 27 C
-in one deck and to -40 C in another. Static sweeps add `rshunt=3e12`, 0.4 pA at most on any node, because a
-driver flipping in a .dc step otherwise sends ngspice into gmin stepping at nearly every
-code. A static run stops if ngspice falls back to a transient operating point.
+the selection at the corner's supply and at -40, 27 and 105 C. In DC the cells meet only at
+IOUTP, IOUTN and the bias nodes, whose gate current is the same at every code, so each curve
+comes from one deck that sweeps IOUTP from 0 to 0.25 V in 10 mV steps with every cell steered
+to IOUTP, then with every cell steered to IOUTN (IOUTN held at full scale less IOUTP), and
+reads each cell's sense source and the load's. benches/transfer.py then solves every code
+where the summed cell currents, the off switches' leakage included, meet the load's own I-V.
+No driver flips during a sweep. Mismatch is drawn per instance in netlist order, so every
+deck of a run is written from one core in one order. Each run stops unless every cell's
+swept current at 0.1 V lies within 1 % of a unit of its test-mode reading in the same deck,
+and a deck of the same make repeats the trim's own readings to within 1 % of a unit, which
+shows that the sweeps ran on the die that was trimmed. `make linearity-direct` draws the
+curves as the first cut did, as one .dc sweep of the codes, and `make linearity-compare`
+sets the two against each other. Static sweeps add `rshunt=3e12`, 0.4 pA at most on any
+node. A static run stops if ngspice falls back to a transient operating point.
 
 ## Files
 
 | folder | holds |
 |---|---|
 | spice/ | one block a file |
-| benches/ | decks and command benches |
+| layout/ | the KLayout script of the unary cell and its picture |
+| benches/ | decks and command benches, and the configuration of the crossed corners |
 | rtl/ | datapath logic, its Icarus bench and the Yosys script |
 | tester/ | the tester's procedure |
-| signoff/ | configuration, the locked limits, pending |
+| signoff/ | configurations, the locked limits, pending |
 | tests/ | Python tests, cases and planted faults |
-| doc/ | datasheet, design review, failure notes |
+| doc/ | datasheet, crossed corners, design review, failure notes, plots |

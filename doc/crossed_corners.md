@@ -5,8 +5,9 @@ high supply and heat. The runs below cross them: a corner's devices at the other
 temperature, n and p devices at opposite corners (sf, fs), resistors at the other extreme,
 and the two supplies apart. Each block runs its shortest bench. Headroom serves the bias,
 the cells and the load, settling serves the driver, and function serves the clocked path and
-the supply split. The runs are not part of CI, and every figure is from the schematic with
-estimated wire loads, no mismatch.
+the supply split. The runs are not part of CI. Every figure is from the schematic with estimated wire loads
+and no mismatch, before the unary cell was drawn and before the clocked benches put 2 pF on
+the reference pin.
 
 The sf and fs corners and the crossed resistor corners are corners of benches/crossed_corners.toml,
 a configuration outside signoff/ that CI does not run. The sf and fs corners take typical

@@ -53,3 +53,51 @@ The first settling and power decks used {vdd} inside .control, where ngspice doe
 expand parameters, so their measures found nothing and the runs gave no figure. They now
 take the clock's measured high level and the measured supply voltages, and settling reads
 the B3 cascode's Vdsat from the operating-point plot as op1.cascode_vdsat.
+
+## Bias out of saturation when hot
+The first bias took vbc from a 0.5/1.2 um diode, so the unit's Vsd was the difference of two
+unlike Vsg and grew with temperature. With the bias devices probed, the array cascode of U8
+fell to -14.4 mV over Vdsat at ss, 1.08 V and 105 C, and the reference cascode, which sat
+between vbu and the reference unit's drain, to -127 mV at ff, 1.32 V and 105 C. The diode
+now has the cascode's own 1/0.3 um geometry at nine times its density, the reference and
+copy branches carry a select switch, and the reference cascode's drain is held 0.15 to
+0.19 V below vbu by 4 uA of two unit copies through a 41 kohm rppd. The two notes above on
+the cascode gate describe the first diode.
+
+## Cascode-gate diode at eight times the density
+A diode of the cascode's geometry at eight times the array's density left the unit only
+25 mV over Vdsat at ss against 63 mV at ff, because the array cascode sits near its
+saturation edge at ss and needs more Vsg than the diode's square law gives. At nine times
+the unit keeps 41 to 78 mV at every corner from -40 to 105 C.
+
+## Unit current low by the shift units
+The two shift units are diode-connected with a Vsd of a whole Vsg, so channel-length
+modulation gives them about 5 % more than a unit, and the eight reference units share the
+rest of IREF. The unit current at tt fell from 1.999 to 1.980 uA. It stays inside the
+function_tt row; one shift unit with twice the resistor would halve the error but double
+the resistor.
+
+## Direct sweep over its time-out when run in turn
+With the linearity decks run one after another, the direct .dc sweep of the codes took
+over 15 minutes a sample at the slow corner. The direct sweep is now only the reference for
+`make linearity-compare`: its decks run side by side, one sample at a time, and the bench's
+time-out is 20 minutes. CI draws the curves from the cell sweeps in about 4 minutes a run.
+
+## Sweep guard off by the parked cells' leakage
+The first guard compared each cell's swept current at 0.1 V with its test-mode reading and
+missed by a constant -0.17 % of a unit at tt and 105 C on every cell, whatever its weight.
+The test-mode reading also carries what the 18 parked cells' off test switches leak into
+IOUT_TEST. The guard now subtracts a reading with every cell parked.
+
+## Guard that could not see another die
+A guard that compares a sweep with test-mode points of the same deck holds on any die, since
+both come from that deck's draws. A separate deck of the same make now repeats the trim's
+own readings at 27 C, 1.2 V and the reset selection, and each cell must match the reading
+that the tester trimmed on within 1 % of a unit.
+
+## First DRC of the unary cell
+The first drawn cell had three kinds of error in the kit's deck. NBL.a: the taps' buried
+layer stood out of the one derived from the n-well and left slivers under 1 um, so the well
+edge now stays 1.8 um from every tap centre. M2.d: a tap's Metal2 was under the least area
+and is now a 0.6 um square. LU.a: two rows had devices over 20 um from a tap, so every row
+now has a tap at each side and more sit below the switches.
