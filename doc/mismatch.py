@@ -57,19 +57,19 @@ def main(spec):
                 print(f"| {bench} | {name} | {corner} | {len(got)} | {min(got.values()):.4f} | "
                       f"{statistics.median(got.values()):.4f} | {max(got.values()):.4f} | seed {worst} |")
     print()
-    print("| corner | unary cells | at the edge | median reach up | median reach down | largest fixed-group error "
-          "corrected | largest residual at the edge |")
+    print("| corner | unary cells | at the edge | median half span | least half span | largest offset corrected | "
+          "largest residual at the edge |")
     print("|---|---|---|---|---|---|---|")
     for corner, samples in runs(spec, "linearity").items():
         cells = []
         for folder in samples.values():
             cells += trim_reach(load_readings(folder / "readings.csv")).values()
         edge = [cell for cell in cells if cell.at_edge]
-        inside = [abs(cell.fixed_error_lsb) for cell in cells if not cell.at_edge]
+        inside = [abs(cell.offset_lsb) for cell in cells if not cell.at_edge]
         residual = [min(abs(cell.low_lsb), abs(cell.high_lsb)) for cell in edge]
-        print(f"| {corner} | {len(cells)} | {len(edge)} | {statistics.median(cell.up_lsb for cell in cells):.4f} | "
-              f"{statistics.median(cell.down_lsb for cell in cells):.4f} | {max(inside, default=0):.4f} | "
-              f"{max(residual, default=0):.4f} |")
+        spans = [cell.half_span_lsb for cell in cells]
+        print(f"| {corner} | {len(cells)} | {len(edge)} | {statistics.median(spans):.4f} | {min(spans):.4f} | "
+              f"{max(inside, default=0):.4f} | {max(residual, default=0):.4f} |")
 
 
 if __name__ == "__main__":

@@ -14,14 +14,14 @@ class Reach:
     high_lsb: float
 
     @property
-    def down_lsb(self):
-        """Largest excess of the fixed group that the spares can take back."""
-        return self.fixed_error_lsb - self.low_lsb
+    def half_span_lsb(self):
+        """Largest offset from the middle of the span that a choice of spares can correct."""
+        return (self.high_lsb - self.low_lsb) / 2
 
     @property
-    def up_lsb(self):
-        """Largest shortfall of the fixed group that the spares can make up."""
-        return self.high_lsb - self.fixed_error_lsb
+    def offset_lsb(self):
+        """The cell's estimate at the middle of the span, against its target."""
+        return (self.high_lsb + self.low_lsb) / 2
 
     @property
     def at_edge(self):

@@ -30,11 +30,13 @@ def test_fixed_group_beyond_reach_either_sign():
     assert high.fixed_error_lsb == pytest.approx(0.5, rel=1e-9)
     assert high.low_lsb == pytest.approx(0.5 - 0.4, rel=1e-9)
     assert high.high_lsb == pytest.approx(0.5 - 0.2, rel=1e-9)
-    assert high.at_edge and high.down_lsb == pytest.approx(0.4, rel=1e-9)
+    assert high.at_edge and high.half_span_lsb == pytest.approx(0.1, rel=1e-9)
+    assert high.offset_lsb == pytest.approx(0.2, rel=1e-9)
     assert low.fixed_error_lsb == pytest.approx(-0.5, rel=1e-9)
     assert low.low_lsb == pytest.approx(-0.5 + 0.2, rel=1e-9)
     assert low.high_lsb == pytest.approx(-0.5 + 0.4, rel=1e-9)
-    assert low.at_edge and low.up_lsb == pytest.approx(0.4, rel=1e-9)
+    assert low.at_edge and low.half_span_lsb == pytest.approx(0.1, rel=1e-9)
+    assert low.offset_lsb == pytest.approx(-0.2, rel=1e-9)
     # the trim stops at the edge: the residual is the span's near end
     assert trim(die.readings()).cells["U3"].error_lsb == pytest.approx(high.low_lsb, rel=1e-9)
     assert trim(die.readings()).cells["U9"].error_lsb == pytest.approx(low.high_lsb, rel=1e-9)
@@ -49,7 +51,7 @@ def test_fixed_group_within_reach():
     mean = die.readings()["full"] / 255
     cell = reach["U5"]
     assert not cell.at_edge
-    assert cell.up_lsb == pytest.approx((4.15 * UNIT - 4 * mean) / mean, rel=1e-9)
+    assert cell.half_span_lsb == pytest.approx(0.15 * UNIT / mean / 2, rel=1e-9)
     assert cell.fixed_error_lsb == pytest.approx((11.9 * UNIT - 12 * mean) / mean, rel=1e-9)
     assert reach["U6"].at_edge and reach["U6"].low_lsb > 0
 

@@ -62,8 +62,10 @@ enables. The cell's estimate then spans from the fixed group plus its four weake
 the fixed group plus its four strongest. `low_lsb` and `high_lsb` are the two ends against
 the cell's target, and the fixed group's error is taken against 12 mean units. A cell whose
 target lies outside that span sits at the edge of the trim (`at_edge`), and its residual after
-trim is the nearer end of the span. `down_lsb` and `up_lsb` are the largest excess and
-shortfall of the fixed group that the spares can correct.
+trim is the nearer end of the span. Each reading falls short of its unit by the loading of
+the cascode source, which moves the fixed group and the spares' sums in opposite directions,
+so the reach is taken about the middle of the span: `offset_lsb` is the cell's estimate there,
+and `half_span_lsb` the largest offset that a choice of spares can correct.
 
 ## Figures
 
