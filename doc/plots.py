@@ -25,7 +25,7 @@ def inl(run, out):
     axis.set_xlim(0, 255)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7)
-    axis.set_title(f"{Path(run).name}, schematic", fontsize=9)
+    axis.set_title(f"{Path(run).name}, extracted unary cells", fontsize=9)
     figure.tight_layout()
     figure.savefig(out)
 
@@ -44,7 +44,7 @@ def settling(run, out):
     for axis in (top, bottom):
         axis.grid(alpha=0.3)
         axis.set_xlim(80, 180)
-    top.set_title(f"{Path(run).name}, schematic", fontsize=9)
+    top.set_title(f"{Path(run).name}, extracted unary cells", fontsize=9)
     figure.tight_layout()
     figure.savefig(out)
 

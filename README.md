@@ -27,59 +27,87 @@ ports of bectrim and supply-level sources in the benches.
 ## Results
 
 Each figure is the worst over the corners and mismatch samples that the row names, from the
-schematic (no block is drawn yet), in the `signoff run` of CI on commit 8db0c9d. The corners are tt (1.2 V,
-27 C), slow (ss, 1.08 V, -40 C, wcs resistors) and fast (ff, 1.32 V, 105 C, bcs resistors).
+`signoff run` of `.ci/run` on commit 8d5b46b, run on a clean clone. The fifteen unary cells
+are the extracted layout (capacitance only) in every run; the bias, binary cells, drivers and
+load are schematics with estimated wire loads. The corners are tt (1.2 V, 27 C), slow (ss,
+1.08 V, -40 C, wcs resistors) and fast (ff, 1.32 V, 105 C, bcs resistors). Rows marked
+project are the project's own.
 
 | row | limit | figure | worst at | source | run |
 |---|---|---|---|---|---|
-| function_tt | 1.96 to 2.04 uA | 1.999 uA | tt | schematic | function/tt |
-| function | at most 0.5 LSB | 0.060 LSB | slow | schematic | function/slow |
-| headroom | at least 0 mV | 59.5 mV | slow | schematic | headroom/slow |
-| inl_after_trim | at most 0.5 LSB | 0.236 LSB | fast, seed 1 | schematic | linearity/fast_sample_1 |
-| inl_after_trim_stretch | at most 0.25 LSB (stretch) | 0.236 LSB | fast, seed 1 | schematic | linearity/fast_sample_1 |
-| inl_drift | at most 0.15 LSB | 0.041 LSB | fast, seed 1 | schematic | linearity/fast_sample_1 |
-| test_reading | at most 1 % | 0.091 % | slow, seed 1 | schematic | testmode/slow_sample_1 |
-| disturbance | at least 40 dB | 58.2 dB | slow, seed 1 | schematic, not the extracted array that the row names | disturbance/slow_sample_1 |
-| settling | at most 12 ns | 7.30 ns | slow | schematic, not the extracted cells that the row names | settling/slow |
-| power | at most 1.8 mW | 0.902 mW | tt | schematic | power/tt |
+| function_tt | 1.96 to 2.04 uA | 1.980 uA | tt | extracted unary cells | function/tt |
+| function | at most 0.5 LSB | 0.017 LSB | slow | extracted unary cells | function/slow |
+| headroom | at least 0 mV | 40.7 mV | slow | extracted unary cells | headroom/slow |
+| bias_headroom (project) | at least 0 mV at -40, 27 and 105 C | 40.4 mV | slow, 27 C | extracted unary cells | headroom/slow_temp_27 |
+| inl_after_trim | at most 0.5 LSB | 0.173 LSB | tt, seed 1 | extracted unary cells | linearity/tt_sample_1 |
+| inl_after_trim_stretch | at most 0.25 LSB (stretch) | 0.173 LSB | tt, seed 1 | extracted unary cells | linearity/tt_sample_1 |
+| inl_drift | at most 0.15 LSB | 0.025 LSB | tt, seed 2 | extracted unary cells | linearity/tt_sample_2 |
+| test_reading | at most 1 % | 0.277 % | slow, seed 1 | extracted unary cells | testmode/slow_sample_1 |
+| disturbance | at least 40 dB | 46.8 dB | slow, seed 2 | extracted unary cells | disturbance/slow_sample_2 |
+| settling | at most 12 ns | 7.16 ns | slow | extracted unary cells | settling/slow |
+| power | at most 1.8 mW | 0.902 mW | tt | extracted unary cells | power/tt |
+| step (project, unary_cell.toml) | at most 2 ns | 1.026 ns | slow | extracted unary cell | step/slow |
+| unary_cell.area_um2 | | 1335.8 um2 | | layout | unary_cell.toml |
 | sfdr, sfdr_stretch | at least 56 (60) dBc | not built | | model | |
 | model_agreement | at most 0.1 LSB | not built | | model | |
 | logic_bench, logic_reset | 0 | not built | | RTL | |
 | flow_route, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | not built | | flow | |
 
-Other figures of the same run: INL before trim at tt is 0.448 LSB (seed 1) and 0.227 LSB
-(seed 2); the gates of U8 cross at 41 mV at the slow corner (67 mV at tt, 113 mV at fast)
-and its cascode keeps 53 mV above Vdsat during the full-scale steps there; 19 ns after the
-0 to 255 step IOUTP is within 0.010 LSB of its final value at every corner; the datapath
-logic draws 0.017 mW of the 0.902 mW. The run folders are under
-build/signoff/bectrim/spec/ after `make test`.
+Other figures of the same run: INL before trim at tt is 0.286 LSB (seed 1) and 0.319 LSB
+(seed 2). The gates of U8 cross at 41 mV at the slow corner (67 mV at tt, 115 mV at fast),
+and its cascode keeps 86 mV above Vdsat during the full-scale steps there. 19 ns after the 0
+to 255 step IOUTP is within 0.008 LSB of its final value at every corner. The least margin
+of a bias device is 45.9 mV (the copy unit, slow), and the reference cascode keeps 79.5 mV at
+the fast corner. The datapath logic draws 0.017 mW of the 0.902 mW. Every linearity run's
+swept cell currents matched their test-mode readings within 0.20 % of a unit, and its trim
+readings within 0.00002 %. The run folders are under build/signoff/bectrim/spec/ after `make
+test`. The mismatch spread over ten dies, the trim's reach and the crossed corners are in the
+datasheet (Mismatch, Crossed corners).
+
+The fast transfer curves agree with the direct .dc sweep of the codes within 0.00001 LSB at
+every code at the slow corner, seed 1, on this netlist (`make linearity-direct CORNER=slow`,
+then benches/compare_curves.py on that run and the slow runs of `make mismatch`, which trimmed
+the same selection). Seed 2 of the direct sweep hit its then 20-minute time-out on a loaded
+machine and was not compared.
 
 Rows not met or not built stand in signoff/pending, which CI prints.
 
 ## Use
 
 Two commands do all the set-up on a fresh machine of this kind (ngspice 45, Icarus,
-Yosys, the IHP kit under PDK_ROOT and `signoff` on the PATH):
+Yosys, KLayout, Magic, Netgen, the IHP kit under PDK_ROOT and `signoff` on the PATH):
 
 | command | does |
 |---|---|
-| `make function` | the main job: builds the netlists and runs the function bench at tt |
-| `make test` | builds everything, runs the logic bench, the Python tests and `signoff run`, then prints signoff/pending |
+| `make function` | the main job: builds the netlists and the unary cell's layout and runs the function bench at tt |
+| `make test` | builds everything, runs the logic bench, the Python tests and `signoff run` on every configuration in signoff/, then prints signoff/pending |
 
 `.ci/run` installs what it needs and calls `make test`. Any other bench runs at one corner
 with `make BENCH CORNER=slow` (BENCH is headroom, function, settling, power, testmode,
 linearity or disturbance).
 
+| command | does |
+|---|---|
+| `make layout` | the unary cell's GDS in build/layout/ |
+| `make picture` | doc/unary_cell.png from that GDS |
+| `make mismatch` | linearity, testmode and disturbance on ten dies at tt and slow, and their spread (about 40 minutes on 5 cores) |
+| `make linearity-direct CORNER=slow` | the transfer curves as one .dc sweep of the codes, for comparison |
+| `make linearity-compare CORNER=slow` | the fast curves against those of `make linearity-direct` |
+| `make tolerance` | testmode and linearity at the slow corner at reltol 1e-7 (finding 8 of the design review) |
+| `make plots RUNS=...` | the datasheet's plots from a signoff run's folders (needs matplotlib) |
+
 `signoff` is the project's sign-off tool and is needed to run the benches. Its last line is
 the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on
 the pending list, so bectrim is not signed off while signoff/pending holds a row.
 
-`.ci/run` took 16 min 27 s on a clean clone on 8 cores: 11 min 26 s for the rows and 4 min
-59 s for the two planted faults, which rerun headroom and function at every corner. The
-longest single run was linearity at the slow corner, seed 2, at 9 min 18 s beside the other
-runs. Function at the slow corner took 8 min 51 s there, against 2 min for function at the
-fast corner run alone. The linearity bench alone takes 4 min 43 s for both seeds at tt, and
-`make tolerance` (finding 8 of the design review) about 5 min 30 s.
+`.ci/run` on a clean clone on 8 cores, with two other single-thread simulations running
+beside it the whole time, passed in 35 min 13 s of wall time and 160 CPU-minutes (user and
+system time of every process it started). The bectrim configuration took 33 min 44 s of it,
+its faults 63 s, and the unary cell's DRC, LVS, extraction, step bench and fault about 30 s.
+The aim of 30 minutes was missed by about 5 minutes. The longest runs were function at the
+slow corner (22.8 min), power (18.3 min, which starts last), settling at slow (15.2 min) and
+linearity at tt (11.4 min), each now with a time-out three times that. A 2-core machine
+would need at least 80 minutes for the same CPU time.
 
 ## Blocks
 
@@ -142,7 +170,7 @@ stay schematics.
 |---|---|---|
 | VDDA, VSSA | supply | 1.08 to 1.32 V, analog |
 | VDDD, VSSD | supply | same range, logic |
-| IREF | input | 20 uA drawn out of the pin, which sits about 0.33 V above VSSA at the slow corner and 0.54 V at tt |
+| IREF | input | 20 uA drawn out of the pin, which sits 0.33 V (slow corner) to 0.77 V (fast corner) above VSSA, 0.54 V at tt |
 | CLK | input | 50 MHz sample clock, drivers transparent while low |
 | D[7:0] | input | straight binary code, taken on the rising CLK edge |
 | RST_N | input | asynchronous reset of the input register |
@@ -154,7 +182,7 @@ stay schematics.
 | DUMP | output | disabled units and parked cells, tied to VSSA outside |
 
 Address 0 to 3 is B0 to B3, 4 to 18 is U1 to U15, and 31 is every cell. Cell k owns
-sel bits as listed in tester/README.md, and a reset selects the lower half of every group.
+sel bits as listed in the tester's manual (bectrim tester, Cells), and a reset selects the lower half of every group.
 
 ## Scan register
 
