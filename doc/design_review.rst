@@ -127,8 +127,9 @@ and cases 11 to 14 from a review of the first cut with short runs and its wavefo
        fault is caught by the datapath's Icarus bench instead of the function deck at every
        corner.
      - CI's wall time and CPU time on a busy machine, in the README. ``make
-       linearity-compare`` against ``make linearity-direct`` at the slow corner, seeds 1
-       and 2, after the last netlist change (README, Benches).
+       linearity-direct`` at the slow corner against the fast curves of the same die, after
+       the last netlist change: within 0.00001 LSB at every code for seed 1 (README,
+       Results). Seed 2 of the direct sweep timed out and was not compared.
    * - 13
      - Mismatch is drawn per instance in netlist order, so a deck with fewer instances, or
        the same ones in another order, is another die. At seed 1 a unit gave 4.518 uA alone

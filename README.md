@@ -132,7 +132,7 @@ every device of a binary cell runs at the unary cell's current density.
 
 The bias takes vbc from a diode of the array cascode's own 1/0.3 um geometry at nine times
 the array's current density, so the unit's Vsd is the difference of the Vsg of like devices
-and follows the unit's Vdsat over process and temperature (41 to 81 mV over it from -40 to
+and follows the unit's Vdsat over process and temperature (40 to 81 mV over it from -40 to
 105 C at every corner). The reference and copy branches carry a select switch like the
 array's, so the reference unit sees an array unit's Vsd. Two diode-connected unit copies
 push 4 uA through a 41 kohm rppd and hold the reference cascode's drain 0.15 to 0.19 V below
