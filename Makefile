@@ -7,7 +7,7 @@ CORNER ?= tt
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: all core synth layout picture rtl-test rtl-gates rtl-timing rtl-spice test tolerance plots \
-	linearity-direct linearity-compare mismatch headroom function settling power testmode linearity disturbance
+	linearity-direct linearity-compare mismatch noise headroom function settling power testmode linearity disturbance
 
 all: core synth layout
 
@@ -85,6 +85,11 @@ MISMATCH := build/mismatch
 mismatch: all
 	signoff sim $(CONFIG) linearity testmode disturbance --corner tt,slow --samples 10 --out $(MISMATCH)
 	python3 doc/mismatch.py $(MISMATCH)/spec
+
+# output noise at mid-scale from .noise, an estimate, since ngspice devices are silent in transient
+noise: all
+	signoff sim $(CONFIG) noise --corner tt,slow,fast --out build/noise
+	cat build/noise/spec/table.md
 
 # datasheet plots from the runs of the last signoff run
 RUNS := build/signoff/bectrim/spec

@@ -20,21 +20,21 @@ vclock clock_source 0 pulse(0 {vddd} 0 0.2n 0.2n 9.8n 20n)
 rclock clock_source CLK 50
 vreset reset_source 0 pwl(0 0 15n 0 15.2n {vddd})
 rreset reset_source RST_N 50
-vcode0 code_source0 0 pwl(0 0 72n 0 72.2n {vddd} 132n {vddd} 132.2n 0)
+vcode0 code_source0 0 pwl(0 0 32n 0 32.2n {vddd} 92n {vddd} 92.2n 0)
 rcode0 code_source0 D0 50
-vcode1 code_source1 0 pwl(0 0 72n 0 72.2n {vddd} 132n {vddd} 132.2n 0)
+vcode1 code_source1 0 pwl(0 0 32n 0 32.2n {vddd} 92n {vddd} 92.2n 0)
 rcode1 code_source1 D1 50
-vcode2 code_source2 0 pwl(0 0 72n 0 72.2n {vddd} 132n {vddd} 132.2n 0)
+vcode2 code_source2 0 pwl(0 0 32n 0 32.2n {vddd} 92n {vddd} 92.2n 0)
 rcode2 code_source2 D2 50
-vcode3 code_source3 0 pwl(0 0 72n 0 72.2n {vddd} 132n {vddd} 132.2n 0)
+vcode3 code_source3 0 pwl(0 0 32n 0 32.2n {vddd} 92n {vddd} 92.2n 0)
 rcode3 code_source3 D3 50
-vcode4 code_source4 0 pwl(0 0 72n 0 72.2n {vddd} 132n {vddd} 132.2n 0)
+vcode4 code_source4 0 pwl(0 0 32n 0 32.2n {vddd} 92n {vddd} 92.2n 0)
 rcode4 code_source4 D4 50
-vcode5 code_source5 0 pwl(0 0 72n 0 72.2n {vddd} 132n {vddd} 132.2n 0)
+vcode5 code_source5 0 pwl(0 0 32n 0 32.2n {vddd} 92n {vddd} 92.2n 0)
 rcode5 code_source5 D5 50
-vcode6 code_source6 0 pwl(0 0 72n 0 72.2n {vddd} 132n {vddd} 132.2n 0)
+vcode6 code_source6 0 pwl(0 0 32n 0 32.2n {vddd} 92n {vddd} 92.2n 0)
 rcode6 code_source6 D6 50
-vcode7 code_source7 0 pwl(0 0 72n 0 72.2n {vddd} 132n {vddd} 132.2n 0)
+vcode7 code_source7 0 pwl(0 0 32n 0 32.2n {vddd} 92n {vddd} 92.2n 0)
 rcode7 code_source7 D7 50
 
 xbectrim
@@ -85,19 +85,19 @@ option method=gear reltol=1e-4
 op
 let cascode_vdsat = @n.xbectrim.xcore.xb3.xcascode.nsg13_lv_pmos[vdss]
 save v(IOUTP) v(CLK) v(xbectrim.xcore.gp_U8) v(xbectrim.xcore.gn_U8) v(xbectrim.xcore.xu8.cascode_source) v(xbectrim.xcore.xu8.cascode_drain)
-tran 10p 200n 0 50p
+tran 10p 160n 0 50p
 meas tran clock_high max v(CLK)
 let clock_half = clock_high / 2
-meas tran edge_up when v(CLK)=$&clock_half fall=1 from=88n
-meas tran edge_down when v(CLK)=$&clock_half fall=1 from=148n
-meas tran low find v(IOUTP) at=89n
-meas tran high find v(IOUTP) at=149n
-meas tran final_low find v(IOUTP) at=199n
+meas tran edge_up when v(CLK)=$&clock_half fall=1 from=48n
+meas tran edge_down when v(CLK)=$&clock_half fall=1 from=108n
+meas tran low find v(IOUTP) at=49n
+meas tran high find v(IOUTP) at=109n
+meas tran final_low find v(IOUTP) at=159n
 let half_lsb = (high - low) / 510
 let error_up = abs(v(IOUTP) - high) - half_lsb
 let error_down = abs(v(IOUTP) - final_low) - half_lsb
-meas tran settled_up when error_up=0 cross=last from=88n to=148n
-meas tran settled_down when error_down=0 cross=last from=148n to=199n
+meas tran settled_up when error_up=0 cross=last from=48n to=108n
+meas tran settled_down when error_down=0 cross=last from=108n to=159n
 let time_up_ns = 1e9 * (settled_up - edge_up)
 let time_down_ns = 1e9 * (settled_down - edge_down)
 * what is left of the rising step one update later, just before the next code could pass
@@ -108,8 +108,8 @@ let time_ns = time_up_ns
 if time_down_ns > time_ns
   let time_ns = time_down_ns
 end
-meas tran crossing_up when v(xbectrim.xcore.gp_U8)=v(xbectrim.xcore.gn_U8) cross=1 from=88n to=148n
-meas tran crossing_down when v(xbectrim.xcore.gp_U8)=v(xbectrim.xcore.gn_U8) cross=1 from=148n to=199n
+meas tran crossing_up when v(xbectrim.xcore.gp_U8)=v(xbectrim.xcore.gn_U8) cross=1 from=48n to=108n
+meas tran crossing_down when v(xbectrim.xcore.gp_U8)=v(xbectrim.xcore.gn_U8) cross=1 from=108n to=159n
 meas tran crossing_up_v find v(xbectrim.xcore.gp_U8) at=crossing_up
 meas tran crossing_down_v find v(xbectrim.xcore.gp_U8) at=crossing_down
 let crossing_v = crossing_up_v
@@ -117,7 +117,7 @@ if crossing_down_v > crossing_v
   let crossing_v = crossing_down_v
 end
 let cascode_vsd = v(xbectrim.xcore.xu8.cascode_source) - v(xbectrim.xcore.xu8.cascode_drain)
-meas tran cascode_least min cascode_vsd from=88n to=199n
+meas tran cascode_least min cascode_vsd from=48n to=159n
 let cascode_margin_mv = 1000 * (cascode_least - op1.cascode_vdsat)
 print time_ns time_up_ns time_down_ns crossing_v cascode_margin_mv tail_lsb
 wrdata waveform.txt v(IOUTP) v(xbectrim.xcore.gp_U8) v(xbectrim.xcore.gn_U8)

@@ -43,7 +43,7 @@ def settling(run, out):
     bottom.legend(fontsize=7)
     for axis in (top, bottom):
         axis.grid(alpha=0.3)
-        axis.set_xlim(80, 180)
+        axis.set_xlim(40, 140)
     top.set_title(f"{Path(run).name}, extracted unary cells", fontsize=9)
     figure.tight_layout()
     figure.savefig(out)
