@@ -60,7 +60,12 @@ headroom function settling power testmode linearity disturbance: all
 
 test: all rtl-test
 	python3 -m pytest -q tests
-	@failed=0; for config in $(CONFIGS); do signoff run $$config || failed=1; done; \
+	@# the drawn cell's configuration runs beside the main one, its log printed after
+	@mkdir -p build; failed=0; others="$(filter-out $(CONFIG),$(CONFIGS))"; pids=""; \
+	for config in $$others; do signoff run $$config > build/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; done; \
+	signoff run $(CONFIG) || failed=1; \
+	for pid in $$pids; do wait $$pid || failed=1; done; \
+	for config in $$others; do echo; cat build/$$(basename $$config .toml).log; done; \
 	echo; echo "pending:"; cat signoff/pending; exit $$failed
 
 # the linearity curves as one .dc sweep of the codes, one sample at a time with its decks side by side, and
