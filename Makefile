@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all core synth layout picture rtl-test rtl-gates rtl-timing rtl-spice test tolerance plots \
+.PHONY: all core synth layout picture rtl-test rtl-gates rtl-timing rtl-spice logic test tolerance plots \
 	linearity-direct linearity-compare mismatch headroom function settling power testmode linearity disturbance
 
 all: core synth layout
@@ -22,12 +22,15 @@ spice/bectrim.sp: spice/core.py
 benches/normal_levels.sp: benches/levels.py tester/plan.py
 	python3 benches/levels.py > $@
 
-synth: build/rtl/datapath.sp
+RTL := rtl/datapath.sv rtl/scan_controller.sv rtl/logic.sv
+KIT_VERILOG := $(STDCELL)/verilog/sg13g2_udp.v $(STDCELL)/verilog/sg13g2_stdcell.v
 
-build/rtl/datapath.sp: rtl/datapath.sv rtl/synth.tcl rtl/spice_netlist.py
+synth: build/rtl/datapath.sp build/rtl/scan_controller.sp
+
+build/rtl/%.sp: $(RTL) rtl/synth.tcl rtl/spice_netlist.py
 	mkdir -p build/rtl
-	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -c rtl/synth.tcl
-	python3 rtl/spice_netlist.py build/rtl/datapath.json $(STDCELL)/spice/sg13g2_stdcell.spice $@
+	TOP=$* TMPDIR=/tmp yosys -q -l build/rtl/synth_$*.log -c rtl/synth.tcl
+	python3 rtl/spice_netlist.py --top $* build/rtl/$*.json $(STDCELL)/spice/sg13g2_stdcell.spice $@
 
 layout: build/layout/unary_cell.gds
 
@@ -44,6 +47,14 @@ rtl-test:
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -Wno-timescale -o build/rtl/datapath_tb.vvp rtl/datapath_tb.sv rtl/datapath.sv
 	vvp -n build/rtl/datapath_tb.vvp
+
+# the kit's Verilog has timing checks that Icarus does not support and says so once a cell
+logic:
+	mkdir -p build/rtl
+	iverilog -g2012 -Wno-timescale -o build/rtl/logic_tb.vvp rtl/logic_tb.sv $(RTL) $(KIT_VERILOG) \
+		2> build/rtl/logic_compile.log || { cat build/rtl/logic_compile.log; exit 1; }
+	grep -v 'sorry: ifnone with an edge-sensitive path' build/rtl/logic_compile.log || true
+	vvp -n build/rtl/logic_tb.vvp
 
 rtl-gates: synth
 	iverilog -g2012 -Wno-timescale -o build/rtl/datapath_gates.vvp rtl/datapath_tb.sv build/rtl/datapath.v $(STDCELL)/verilog/sg13g2_udp.v $(STDCELL)/verilog/sg13g2_stdcell.v

@@ -4,7 +4,11 @@ import re
 import sys
 
 SUPPLIES = {"VDD": "VDDD", "VSS": "VSSD"}
-INTERFACE = ["CLK", "RST_N", "D", "cell"]
+INTERFACES = {
+    "datapath": ["CLK", "RST_N", "D", "cell"],
+    "scan_controller": ["CLK", "RST_N", "SCAN_EN", "SCAN_IN", "SCAN_UPDATE", "SCAN_OUT", "tm",
+                        "sel", "selb", "tstb", "prkb"],
+}
 
 
 # Yosys's write_spice orders pins as the Liberty does and leaves out the
@@ -30,9 +34,9 @@ def natural(name):
     return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", name)]
 
 
-def bit_names(module):
+def bit_names(module, interface):
     names = {}
-    for port in INTERFACE:
+    for port in interface:
         for index, bit in enumerate(module["ports"][port]["bits"]):
             if bit in names:
                 raise SystemExit(f"ports {names[bit]} and {port}{index} share a net")
@@ -53,18 +57,19 @@ def main():
     parser.add_argument("json")
     parser.add_argument("kit_spice")
     parser.add_argument("output")
-    parser.add_argument("--top", default="datapath")
+    parser.add_argument("--top", default="datapath", choices=list(INTERFACES))
     args = parser.parse_args()
+    interface = INTERFACES[args.top]
 
     with open(args.json) as f:
         module = json.load(f)["modules"][args.top]
-    if set(module["ports"]) != set(INTERFACE):
-        raise SystemExit(f"ports {sorted(module['ports'])} differ from {INTERFACE}")
+    if set(module["ports"]) != set(interface):
+        raise SystemExit(f"ports {sorted(module['ports'])} differ from {interface}")
     orders = kit_pin_orders(args.kit_spice)
-    names = bit_names(module)
+    names = bit_names(module, interface)
 
     pins = list(SUPPLIES.values())
-    for port in INTERFACE:
+    for port in interface:
         width = len(module["ports"][port]["bits"])
         pins += [f"{port}{i}" for i in range(width)] if width > 1 else [port]
 
