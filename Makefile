@@ -11,7 +11,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 all: core synth layout
 
-core: spice/core.sp spice/bectrim.sp benches/normal_levels.sp
+core: spice/core.sp spice/bectrim.sp spice/bectrim_analog.sp benches/normal_levels.sp
 
 spice/core.sp: spice/core.py
 	python3 spice/core.py core > $@
@@ -19,7 +19,11 @@ spice/core.sp: spice/core.py
 spice/bectrim.sp: spice/core.py
 	python3 spice/core.py bectrim > $@
 
-benches/normal_levels.sp: benches/levels.py tester/plan.py
+spice/bectrim_analog.sp: spice/core.py
+	python3 spice/core.py analog > $@
+
+benches/normal_levels.sp: benches/levels.py benches/scan_levels.py rtl/scan_levels_tb.sv rtl/scan_controller.sv \
+		tester/scan.py
 	python3 benches/levels.py > $@
 
 RTL := rtl/datapath.sv rtl/scan_controller.sv rtl/logic.sv

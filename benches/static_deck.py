@@ -6,8 +6,12 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "spice"))
 
-from tester.plan import ALL_CELLS, CELLS, SELECT_BITS, default_selection  # noqa: E402
+from core import analog_ports  # noqa: E402
+from scan_levels import scan_levels  # noqa: E402
+from tester.plan import CELLS, SELECT_BITS, default_selection  # noqa: E402
+from tester.scan import normal_vector, reading_vector  # noqa: E402
 from transfer import CELL_COUNT, steered  # noqa: E402
 
 TEST_VOLTS = 0.1
@@ -19,22 +23,46 @@ OPTIONS = f"reltol={os.environ.get('BECTRIM_RELTOL', '1e-6')} rshunt=3e12"
 
 
 def state(vdd, code=0, selection=None, address=None, output=None):
-    """Levels of every core input for one point: normal mode at a code, or test mode at an address; output, if
-    given, holds IOUTP and IOUTN at its two voltages."""
+    """One point: normal mode at a code, or test mode at an address; output, if given, holds IOUTP and IOUTN at its
+    two voltages. The code levels are sources; the scan vector's levels come from the RTL when a deck is written."""
     selection = default_selection() if selection is None else selection
-    levels = {"tm": vdd if address is not None else 0.0}
+    vector = normal_vector(selection) if address is None else reading_vector(address, selection)
+    point = {"scan": (vector, vdd)}
     for index, on in enumerate(steered(code)):
-        levels[f"cell{index}"] = vdd * on if address is None else 0.0
-        tested = address is not None and address in (ALL_CELLS, index)
-        parked = address is not None and not tested
-        levels[f"tstb{index}"] = 0.0 if tested else vdd
-        levels[f"prkb{index}"] = 0.0 if parked else vdd
-    for bit in range(SELECT_BITS):
-        levels[f"sel{bit}"] = vdd * selection[bit]
-        levels[f"selb{bit}"] = vdd * (1 - selection[bit])
+        point[f"cell{index}"] = vdd * on if address is None else 0.0
     if output is not None:
-        levels["held_p"], levels["held_n"] = output
-    return levels
+        point["held_p"], point["held_n"] = output
+    return point
+
+
+# levels of each scan vector shifted so far, from the RTL
+rtl_levels = {}
+
+
+def shift(states, name):
+    """Shifts every new vector of states through the scan controller in one simulation."""
+    vectors = list(dict.fromkeys(point["scan"][0] for point in states if point["scan"][0] not in rtl_levels))
+    if vectors:
+        folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve() / f"scan_{name}"
+        rtl_levels.update(zip(vectors, scan_levels(vectors, folder)[1]))
+
+
+def resolved(point):
+    """Every core input's level at one point, in the order of its sources."""
+    vector, vdd = point["scan"]
+    bits = rtl_levels[vector]
+    result = {"tm": vdd * bits["tm"]}
+    for index in range(CELL_COUNT):
+        result[f"cell{index}"] = point[f"cell{index}"]
+        result[f"tstb{index}"] = vdd * bits[f"tstb{index}"]
+        result[f"prkb{index}"] = vdd * bits[f"prkb{index}"]
+    for bit in range(SELECT_BITS):
+        result[f"sel{bit}"] = vdd * bits[f"sel{bit}"]
+        result[f"selb{bit}"] = vdd * bits[f"selb{bit}"]
+    for held in ("held_p", "held_n"):
+        if held in point:
+            result[held] = point[held]
+    return result
 
 
 def code_order():
@@ -44,13 +72,6 @@ def code_order():
     for upper in range(16):
         codes += [(upper << 4) | low for low in (gray if upper % 2 == 0 else gray[::-1])]
     return codes
-
-
-def core_ports():
-    return (["VDDA", "VSSA", "IREF", "CLK", "tm"] + [f"cell{i}" for i in range(CELL_COUNT)]
-            + [f"sel{i}" for i in range(SELECT_BITS)] + [f"selb{i}" for i in range(SELECT_BITS)]
-            + [f"tstb{i}" for i in range(CELL_COUNT)] + [f"prkb{i}" for i in range(CELL_COUNT)]
-            + ["core_p", "core_n", "IOUT_TEST", "DUMP"])
 
 
 def sources(states):
@@ -73,18 +94,20 @@ def sources(states):
 def deck(states, vdd, temps, title):
     """A static deck that sweeps the points of states at one or two temperatures, writing IOUTP and IOUT_TEST
     currents; where states hold the outputs, also the load's IOUTP current and each cell's."""
+    shift(states, "deck")
+    states = [resolved(point) for point in states]
     held = "held_p" in states[0]
-    ports = core_ports()
+    ports = [{"IOUTP": "core_p", "IOUTN": "core_n"}.get(port, port) for port in analog_ports()]
     lines = [title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
-             f".include {ROOT / 'spice' / 'core.sp'}", ""]
+             f".include {ROOT / 'spice' / 'core.sp'}", f".include {ROOT / 'spice' / 'bectrim_analog.sp'}", ""]
     lines += [f"vdda VDDA 0 {vdd:g}", "vssa VSSA 0 0", "iref IREF VSSA 20u", "rref IREF VSSA 100meg",
               "vclk CLK 0 0", "vindex index 0 0", ""]
     lines += sources(states)
     lines.append("")
-    lines.append("xcore")
+    lines.append("xanalog")
     for start in range(0, len(ports), 12):
         lines.append("+ " + " ".join(ports[start:start + 12]))
-    lines.append("+ core")
+    lines.append("+ bectrim_analog")
     lines += ["vsense_p core_p IOUTP 0", "vsense_n core_n IOUTN 0", "xload load_p load_n VSSA load",
               "vload_p IOUTP load_p 0", "vload_n IOUTN load_n 0", "cpad_p IOUTP VSSA 2p", "cpad_n IOUTN VSSA 2p",
               f"vtest IOUT_TEST VSSA {TEST_VOLTS}", "vdump DUMP VSSA 0", ""]
@@ -101,7 +124,7 @@ def deck(states, vdd, temps, title):
         lines.append(f"dc TEMP {first:g} {second:g} {second - first:g} vindex 0 {len(states) - 1} 1")
     columns = ["i(vsense_p)", "i(vtest)"]
     if held:
-        columns += ["i(vload_p)"] + [f"i(v.xcore.vsense_p_{cell.name.lower()})" for cell in CELLS]
+        columns += ["i(vload_p)"] + [f"i(v.xanalog.xcore.vsense_p_{cell.name.lower()})" for cell in CELLS]
     lines += [f"wrdata points.txt {' '.join(columns)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -151,6 +174,7 @@ def finish(folder, process, count, temps):
 def simulate(decks, together=False):
     """Runs the named decks, each (states, vdd, temps, title), one after another or all at once, and returns their
     currents by temperature."""
+    shift([point for arguments in decks.values() for point in arguments[0]], next(iter(decks)))
     # sign-off already spreads runs over the cores, so in CI a second process here only slows every run
     if not together:
         return {name: finish(*start(deck(*arguments), name), len(arguments[0]), arguments[2])

@@ -2,8 +2,9 @@ import argparse
 import sys
 
 from .linearity import worst_inl
-from .plan import reading_plan, selection_string
+from .plan import parse_selection, reading_plan, selection_string
 from .reach import trim_reach
+from .scan import normal_vector, plan_vectors
 from .trim import trim
 from .values import load_curve, load_readings
 
@@ -12,6 +13,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tester", description="bectrim production trim")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("plan", help="print the 170 readings as name,address,selection (sel149 first)")
+    command = commands.add_parser("scan", help="scan vectors in shifting order: the plan's readings, or normal mode "
+                                  "with a selection (sel149 first)")
+    command.add_argument("selection", nargs="?")
     command = commands.add_parser("trim", help="selection from a readings CSV (name,current_a)")
     command.add_argument("readings")
     command = commands.add_parser("inl", help="worst endpoint INL of a curve CSV (code,current_a)")
@@ -24,6 +28,13 @@ def main(argv=None):
             print("name,address,selection")
             for reading in reading_plan():
                 print(f"{reading.name},{reading.address},{selection_string(reading.selection)}")
+        elif arguments.command == "scan":
+            if arguments.selection is None:
+                print("name,vector")
+                for name, vector in plan_vectors():
+                    print(f"{name},{vector}")
+            else:
+                print(normal_vector(parse_selection(arguments.selection)))
         elif arguments.command == "trim":
             result = trim(load_readings(arguments.readings))
             worst = result.worst

@@ -67,6 +67,22 @@ the cascode source, which moves the fixed group and the spares' sums in opposite
 so the reach is taken about the middle of the span: `offset_lsb` is the cell's estimate there,
 and `half_span_lsb` the largest offset that a choice of spares can correct.
 
+## Scan vectors
+
+The tester sets each state through the scan register: 156 bits shifted in, one a rising CLK edge
+while SCAN_EN is high, then loaded into the shadow register by SCAN_UPDATE. A vector is a string of
+156 characters in shifting order:
+
+| characters | bits |
+|---|---|
+| 1 | test mode |
+| 2 to 6 | address[4] down to address[0] |
+| 7 to 156 | sel[149] down to sel[0] |
+
+After 156 edges sel[0] sits next to SCAN_IN and the test-mode bit next to SCAN_OUT. A reading of
+the plan is a test-mode vector at its address and selection; the trimmed die runs on the normal-mode
+vector of its selection, whose address is 0 and decodes to no test or park line.
+
 ## Figures
 
 | figure | definition |
@@ -92,13 +108,19 @@ Where a worst is picked, the lowest code or the first unit wins a tie.
 | `read_error(test_mode, normal_mode, mean_unit_a)` | `ReadError(worst_pct, unit, errors)` |
 | `load_readings(path)`, `load_curve(path)` | checked readings mapping, 256-current list |
 | `selection_string(selection)`, `parse_selection(text)` | 150 characters, sel149 first, and back |
+| `scan_vector(test_mode, address, selection)` | the 156-character vector in shifting order |
+| `reading_vector(address, selection)`, `normal_vector(selection)` | the vector of a test-mode reading, of normal mode |
+| `plan_vectors()` | `(name, vector)` for each reading of the plan, in measuring order |
+| `parse_vector(vector)` | `(test_mode, address, selection)` |
 | `trim_reach(readings)` | `{"U1": Reach(cell, fixed_error_lsb, low_lsb, high_lsb), ...}` for the unary cells |
 
 `readings` is a mapping of plan name to current in A, or a sequence of 170 currents in plan
 order. A curve is a sequence of 256 currents for codes 0..255. Missing, unknown, duplicate or
 miscounted entries, values that are not numbers and values that are not finite raise
 `ValueError` naming the entry; so does a `full` reading that is not positive and a curve
-whose codes 0 and 255 are equal.
+whose codes 0 and 255 are equal. A test mode other than 0 or 1, an address outside 0 to 31, a
+selection that is not 150 bits of 0 or 1, and a vector that is not 156 characters of 0 or 1 raise
+`ValueError` too.
 
 `tester.die.Die` is a model die for bench bring-up and the tests: unit currents per cell, a
 fixed current per unary cell and a loading current that each extra enabled unit takes from
@@ -118,6 +140,8 @@ Readings: CSV with header `name,current_a`, one row per plan name. Curves: CSV w
 | `python3 -m tester plan` | the plan as `name,address,selection`, selection sel149 first |
 | `python3 -m tester trim READINGS.csv` | `selection sel149..sel0 <150 bits>` and `worst cell error <+x.xxxx> LSB in <cell>` |
 | `python3 -m tester inl CURVE.csv` | `worst INL <x.xxxx> LSB at code <k>` |
+| `python3 -m tester scan` | the plan's vectors as `name,vector` |
+| `python3 -m tester scan SELECTION` | the normal-mode vector of a selection given sel149 first |
 | `python3 -m tester reach READINGS.csv` | one row a unary cell: `cell,fixed_error_lsb,low_lsb,high_lsb,at_edge` |
 
 A bad file prints `error: ...` on stderr and exits with status 1.
