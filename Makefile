@@ -7,7 +7,8 @@ CORNER ?= tt
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: all core synth layout picture rtl-test rtl-gates rtl-timing rtl-spice test tolerance plots \
-	linearity-direct linearity-compare mismatch headroom function settling power testmode linearity disturbance
+	linearity-direct linearity-compare mismatch headroom function settling power testmode linearity disturbance \
+	model yield
 
 all: core synth layout
 
@@ -55,7 +56,7 @@ rtl-timing: synth
 rtl-spice: synth
 	python3 rtl/spice_check.py build/rtl/datapath.sp
 
-headroom function settling power testmode linearity disturbance: all
+headroom function settling power testmode linearity disturbance model: all
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 test: all rtl-test
@@ -92,3 +93,9 @@ plots:
 	python3 doc/plots.py inl $(RUNS)/linearity/tt_sample_1 doc/inl_tt.png
 	python3 doc/plots.py inl $(RUNS)/linearity/slow_sample_1 doc/inl_slow.png
 	python3 doc/plots.py settling $(RUNS)/settling/slow doc/settling_slow.png
+
+# 1,000 dies drawn from the unit spread of one deck of unit instances at -40, 27 and 105 C, trimmed by the tester
+yield:
+	mkdir -p build/yield
+	python3 model/trim_yield.py > build/yield/report.txt
+	cat build/yield/report.txt

@@ -24,27 +24,23 @@ NO_CELL = 19
 # another die (another instance order) misses by about 10% of a unit
 GUARD_UNITS = 0.01
 
-vdd = float(os.environ["SIGNOFF_VDD"])
-folder = os.environ.get("SIGNOFF_DIR", ".")
-method = os.environ.get("BECTRIM_CURVE", "fast")
-if method not in ("fast", "direct"):
-    sys.exit("BECTRIM_CURVE is fast or direct")
-
-plan = reading_plan()
-readings = [state(TRIM_VOLTS, selection=reading.selection, address=reading.address) for reading in plan]
-measured = simulate({"readings": (readings, TRIM_VOLTS, (TRIM_TEMP,), "bectrim trim readings")})["readings"]
-trim_readings = {reading.name: current[1] for reading, current in zip(plan, measured[TRIM_TEMP])}
-result = trim(trim_readings)
-
-# the untrimmed curve is for the datasheet, so only tt draws it
-wanted = {f"after_{temp}": (result.selection, temp) for temp in TEMPS}
-if os.environ.get("SIGNOFF_CORNER") == "tt":
-    wanted["before"] = (default_selection(), TRIM_TEMP)
+def readings_at(supply, temp, title, name="readings"):
+    """The tester's 170 test-mode readings by name, at one supply and temperature."""
+    plan = reading_plan()
+    readings = [state(supply, selection=reading.selection, address=reading.address) for reading in plan]
+    measured = simulate({name: (readings, supply, (temp,), title)})[name]
+    return {reading.name: current[1] for reading, current in zip(plan, measured[temp])}
 
 
-def opposite(volts):
+def trim_die():
+    """The readings at 27 C and 1.2 V and the tester's trim of them."""
+    trim_readings = readings_at(TRIM_VOLTS, TRIM_TEMP, "bectrim trim readings")
+    return trim_readings, trim(trim_readings)
+
+
+def opposite(volts, mean_unit):
     """IOUTN near where it sits while IOUTP is at volts, so that the off switches leak as they do at that code."""
-    return round(max(255 * result.mean_unit_a * LOAD_OHMS - volts, 0.0), 4)
+    return round(max(255 * mean_unit * LOAD_OHMS - volts, 0.0), 4)
 
 
 def guard_points(selection, supply):
@@ -52,9 +48,9 @@ def guard_points(selection, supply):
             for address in [NO_CELL] + list(range(len(CELLS)))]
 
 
-def fast_curves():
-    """Each cell's IOUTP current against the IOUTP voltage, steered there and steered away, met with the load's
-    current at every code; no driver flips during a sweep."""
+def cell_sweeps(trim_readings, result, wanted, vdd):
+    """Each cell's IOUTP current against the IOUTP voltage, steered there and steered away, and the load's current,
+    for each (selection, temp) of wanted; no driver flips during a sweep."""
     count = len(SWEEP)
     # The guard readings of a sweep deck come from that deck, so one deck of the same make first repeats the trim's
     # own readings of each cell at 27 C, 1.2 V and the reset selection: the sweeps run on the die that was trimmed.
@@ -62,8 +58,9 @@ def fast_curves():
                      "bectrim test-mode readings of the trimmed die again")}
     for name, (selection, temp) in wanted.items():
         points = guard_points(selection, vdd)
-        points += [state(vdd, 255, selection, output=(volts, opposite(volts))) for volts in SWEEP]
-        points += [state(vdd, 0, selection, output=(volts, opposite(volts))) for volts in SWEEP]
+        held = [(volts, opposite(volts, result.mean_unit_a)) for volts in SWEEP]
+        points += [state(vdd, 255, selection, output=output) for output in held]
+        points += [state(vdd, 0, selection, output=output) for output in held]
         decks[name] = (points, vdd, (temp,), f"bectrim cell currents against IOUTP, {name}, {temp} C")
     solved = simulate(decks)
     repeated = [row[1] for row in solved.pop("die")[TRIM_TEMP][1:]]
@@ -74,7 +71,7 @@ def fast_curves():
         sys.exit(f"a cell's test-mode reading is {error * 100:.2f}% of a unit off the trim's own, so the sweeps ran "
                  "on another die")
     print(f"die_reading_error_pct = {error * 100:.5f}")
-    curves = {}
+    sweeps = {}
     worst = 0.0
     for name, by_temp in solved.items():
         rows = by_temp[wanted[name][1]]
@@ -90,12 +87,18 @@ def fast_curves():
             sys.exit(f"{name}: {CELLS[cell].name} at {GUARD_VOLTS} V is {error * 100:.2f}% of a unit off its test-mode "
                      "reading in the same deck")
         worst = max(worst, error)
-        curves[name] = transfer_curve(SWEEP, to_p, to_n, [row[2] for row in steered_p])
+        sweeps[name] = (to_p, to_n, [row[2] for row in steered_p])
     print(f"curve_reading_error_pct = {worst * 100:.5f}")
-    return curves
+    return sweeps
 
 
-def direct_curves():
+def fast_curves(trim_readings, result, wanted, vdd):
+    """The IOUTP current at every code, where each code's cell currents meet the load's."""
+    sweeps = cell_sweeps(trim_readings, result, wanted, vdd)
+    return {name: transfer_curve(SWEEP, *sweep) for name, sweep in sweeps.items()}
+
+
+def direct_curves(result, wanted, vdd):
     """The codes as one .dc sweep of the whole DAC in an order that flips one driver a step."""
     codes = code_order()
 
@@ -125,34 +128,55 @@ def direct_curves():
     return curves
 
 
-curves = direct_curves() if method == "direct" else fast_curves()
+def main():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    method = os.environ.get("BECTRIM_CURVE", "fast")
+    if method not in ("fast", "direct"):
+        sys.exit("BECTRIM_CURVE is fast or direct")
 
-after = {temp: worst_inl(curves[f"after_{temp}"])[0] for temp in TEMPS}
-drift = max(inl_drift(curves[f"after_{temp}"], curves[f"after_{TRIM_TEMP}"])[0] for temp in (COLD, HOT))
+    trim_readings, result = trim_die()
 
-if "before" in curves:
-    print(f"inl_before_lsb = {worst_inl(curves['before'])[0]:.5f}")
-print(f"inl_after_m40c_lsb = {after[COLD]:.5f}")
-print(f"inl_after_27c_lsb = {after[TRIM_TEMP]:.5f}")
-print(f"inl_after_105c_lsb = {after[HOT]:.5f}")
-print(f"inl_after_lsb = {max(after.values()):.5f}")
-print(f"inl_drift_lsb = {drift:.5f}")
+    # the untrimmed curve is for the datasheet, so only tt draws it
+    wanted = {f"after_{temp}": (result.selection, temp) for temp in TEMPS}
+    if os.environ.get("SIGNOFF_CORNER") == "tt":
+        wanted["before"] = (default_selection(), TRIM_TEMP)
 
-# binary cells trimmed high or low show as the same rise over every 16 codes
-inl = endpoint_inl(curves[f"after_{TRIM_TEMP}"])
-rise = sum(inl[16 * group + 15] - inl[16 * group] for group in range(16)) / 16
-print(f"binary_sawtooth_lsb = {abs(rise):.5f}")
-print(f"trim_mean_unit_ua = {result.mean_unit_a * 1e6:.5f}")
-print(f"trim_worst_cell_lsb = {abs(result.worst.error_lsb):.5f}")
-print(f"trim_edge_cells = {sum(cell.at_edge for cell in trim_reach(trim_readings).values())}")
+    if method == "direct":
+        curves = direct_curves(result, wanted, vdd)
+    else:
+        curves = fast_curves(trim_readings, result, wanted, vdd)
 
-with open(os.path.join(folder, "curves.csv"), "w") as table:
-    names = [name for name in ("before", f"after_{COLD}", f"after_{TRIM_TEMP}", f"after_{HOT}") if name in curves]
-    table.write("code," + ",".join(names) + "\n")
-    for code in range(256):
-        table.write(f"{code}," + ",".join(f"{curves[name][code]:.9e}" for name in names) + "\n")
-with open(os.path.join(folder, "readings.csv"), "w") as table:
-    table.write("name,current_a\n")
-    table.write("".join(f"{name},{current!r}\n" for name, current in trim_readings.items()))
-with open(os.path.join(folder, "selection.txt"), "w") as selection:
-    selection.write("".join(str(bit) for bit in reversed(result.selection)) + "\n")
+    after = {temp: worst_inl(curves[f"after_{temp}"])[0] for temp in TEMPS}
+    drift = max(inl_drift(curves[f"after_{temp}"], curves[f"after_{TRIM_TEMP}"])[0] for temp in (COLD, HOT))
+
+    if "before" in curves:
+        print(f"inl_before_lsb = {worst_inl(curves['before'])[0]:.5f}")
+    print(f"inl_after_m40c_lsb = {after[COLD]:.5f}")
+    print(f"inl_after_27c_lsb = {after[TRIM_TEMP]:.5f}")
+    print(f"inl_after_105c_lsb = {after[HOT]:.5f}")
+    print(f"inl_after_lsb = {max(after.values()):.5f}")
+    print(f"inl_drift_lsb = {drift:.5f}")
+
+    # binary cells trimmed high or low show as the same rise over every 16 codes
+    inl = endpoint_inl(curves[f"after_{TRIM_TEMP}"])
+    rise = sum(inl[16 * group + 15] - inl[16 * group] for group in range(16)) / 16
+    print(f"binary_sawtooth_lsb = {abs(rise):.5f}")
+    print(f"trim_mean_unit_ua = {result.mean_unit_a * 1e6:.5f}")
+    print(f"trim_worst_cell_lsb = {abs(result.worst.error_lsb):.5f}")
+    print(f"trim_edge_cells = {sum(cell.at_edge for cell in trim_reach(trim_readings).values())}")
+
+    with open(os.path.join(folder, "curves.csv"), "w") as table:
+        names = [name for name in ("before", f"after_{COLD}", f"after_{TRIM_TEMP}", f"after_{HOT}") if name in curves]
+        table.write("code," + ",".join(names) + "\n")
+        for code in range(256):
+            table.write(f"{code}," + ",".join(f"{curves[name][code]:.9e}" for name in names) + "\n")
+    with open(os.path.join(folder, "readings.csv"), "w") as table:
+        table.write("name,current_a\n")
+        table.write("".join(f"{name},{current!r}\n" for name, current in trim_readings.items()))
+    with open(os.path.join(folder, "selection.txt"), "w") as selection:
+        selection.write("".join(str(bit) for bit in reversed(result.selection)) + "\n")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,284 @@
+import math
+import os
+import subprocess
+import sys
+from itertools import combinations
+
+import numpy
+
+from linearity import SWEEP, TRIM_TEMP, TRIM_VOLTS, cell_sweeps, readings_at, trim_die
+from spectrum import inl_agreement, read_waveform, sfdr_dbc, spurs
+from static_deck import ROOT, core_ports, sources, start, state
+from tester import CELLS, unit_readings
+from tester.plan import base_name, direct, subset_name
+from transfer import transfer_curve
+
+vdd = float(os.environ["SIGNOFF_VDD"])
+temp = float(os.environ["SIGNOFF_TEMP"])
+folder = os.environ.get("SIGNOFF_DIR", ".")
+
+TEST_VOLTS = 0.1
+PERIOD = 20e-9
+POINTS = 16
+UPDATES = 4096
+CYCLES = 401
+# spurs are searched up to 25 MHz, bin 2048 of the 4096-update record
+LAST_BIN = 2048
+WARM = 16
+# conductance and load are fitted where the output runs, up to full scale
+FIT_VOLTS = 0.22
+
+# edge transient: the code goes to 255 while CLK is high and passes on the falling edge at 1.5 ns, then back to 0
+# through the falling edge at 6.5 ns
+EDGES = (1.5e-9, 6.5e-9)
+CLOCK = "pwl(0 0 0.2n 0 0.4n {v} 1.5n {v} 1.7n 0 5.5n 0 5.7n {v} 6.5n {v} 6.7n 0)"
+CODE = "pwl(0 0 0.6n 0 0.8n {v} 5.8n {v} 6n 0)"
+WINDOW = (-0.5e-9, 3.8e-9)
+STOP = 10.5e-9
+
+
+def edge_deck(selection):
+    """A transient of the drivers and cells of the trimmed die through both full-scale edges; the core and load come
+    in the static decks' order, so that it is the same die."""
+    levels = {net: value for net, value in state(vdd, 0, selection).items() if not net.startswith("cell")}
+    ports = core_ports()
+    lines = ["bectrim driver edges", f".include {os.environ['SIGNOFF_HEADER']}",
+             f".include {os.environ['SIGNOFF_NETLIST']}", f".include {ROOT / 'spice' / 'core.sp'}", ""]
+    lines += [f"vdda VDDA 0 {vdd:g}", "vssa VSSA 0 0", "iref IREF VSSA 20u", "rref IREF VSSA 100meg",
+              "cref IREF VSSA 2p", ""]
+    # clock and code through 50 ohm with 0.2 ns edges
+    lines += [f"vclock clock_source 0 {CLOCK.format(v=f'{vdd:g}')}", "rclock clock_source CLK 50"]
+    for index in range(len(CELLS)):
+        lines += [f"vcode{index} code_source{index} 0 {CODE.format(v=f'{vdd:g}')}",
+                  f"rcode{index} code_source{index} cell{index} 50"]
+    lines += sources([levels])
+    lines.append("")
+    lines.append("xcore")
+    for first in range(0, len(ports), 12):
+        lines.append("+ " + " ".join(ports[first:first + 12]))
+    lines.append("+ core")
+    lines += ["vsense_p core_p IOUTP 0", "vsense_n core_n IOUTN 0", "xload load_p load_n VSSA load",
+              "vload_p IOUTP load_p 0", "vload_n IOUTN load_n 0", "cpad_p IOUTP VSSA 2p", "cpad_n IOUTN VSSA 2p",
+              f"vtest IOUT_TEST VSSA {TEST_VOLTS}", "vdump DUMP VSSA 0", ""]
+    vectors = ["v(CLK)", "v(IOUTP)", "v(IOUTN)", "i(vload_p)", "i(vload_n)"]
+    for cell in CELLS:
+        name = cell.name.lower()
+        vectors += [f"v(xcore.gp_{name})", f"v(xcore.gn_{name})", f"i(v.xcore.vsense_p_{name})",
+                    f"i(v.xcore.vsense_n_{name})"]
+    lines += [".control", "set num_threads=1", f"option method=gear reltol=1e-4 temp={temp:g}",
+              "set wr_singlescale", "set wr_vecnames", f"save {' '.join(vectors)}", f"tran 2p {STOP:g} 0 20p",
+              f"wrdata edges.txt {' '.join(vectors)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_edges(selection):
+    run, process = start(edge_deck(selection), "edges")
+    code = process.wait()
+    log = (run / "deck.log").read_text()
+    if code != 0 or "Error" in log or "error:" in log:
+        sys.exit(f"ngspice failed in {run}; see {run / 'deck.log'}")
+    return read_edges(run / "edges.txt")
+
+
+def read_edges(path):
+    """The written vectors of the edge transient by lower-case name."""
+    if not path.exists():
+        sys.exit(f"no output {path}")
+    rows = path.read_text().split("\n")
+    names = rows[0].split()
+    table = numpy.array([[float(word) for word in row.split()] for row in rows[1:] if row.strip()])
+    if table.ndim != 2 or table.shape[1] != len(names) or len(table) < 100:
+        sys.exit(f"{path}: unreadable")
+    return {name.lower(): table[:, index] for index, name in enumerate(names)}
+
+
+def crossing(time, values, level, start, stop, rising):
+    """First time in start..stop where values cross level in the given direction, interpolated."""
+    for index in numpy.nonzero((time >= start) & (time <= stop))[0][:-1]:
+        a, b = values[index] - level, values[index + 1] - level
+        if (a < 0 <= b) if rising else (a > 0 >= b):
+            return float(time[index] + (time[index + 1] - time[index]) * a / (a - b))
+    sys.exit(f"no {'rising' if rising else 'falling'} crossing of {level:g} between {start:g} and {stop:g} s")
+
+
+def value_at(time, values, at):
+    return float(numpy.interp(at, time, values))
+
+
+def edge_charge(time, current, instant, start, stop):
+    """Charge that a cell's current carries beyond a clean step at its switching instant, over start..stop."""
+    before, after = value_at(time, current, start), value_at(time, current, stop)
+    grid = numpy.linspace(start, stop, 20001)
+    step = numpy.where(grid < instant, before, after)
+    return float(numpy.trapezoid(numpy.interp(grid, time, current) - step, grid))
+
+
+def driver_edges(waves):
+    """Switching instants, delays and edge charges of every cell at both full-scale edges."""
+    time = waves["time"]
+    clock_high = float(numpy.max(waves["v(clk)"]))
+    edges = []
+    for index, nominal in enumerate(EDGES):
+        clock = crossing(time, waves["v(clk)"], clock_high / 2, nominal - 0.1e-9, nominal + 0.5e-9, False)
+        start, stop = clock + WINDOW[0], clock + WINDOW[1]
+        to_p = index == 0
+        cells = []
+        for cell in CELLS:
+            name = cell.name.lower()
+            gp, gn = waves[f"v(xcore.gp_{name})"], waves[f"v(xcore.gn_{name})"]
+            gates = crossing(time, gp - gn, 0.0, clock, stop, not to_p)
+            p, n = waves[f"i(v.xcore.vsense_p_{name})"], waves[f"i(v.xcore.vsense_n_{name})"]
+            middles = []
+            for current in (p, n):
+                before, after = value_at(time, current, start), value_at(time, current, stop)
+                middles.append(crossing(time, current, (before + after) / 2, clock, stop, after > before))
+            instant = sum(middles) / 2
+            cells.append({"gates": gates - clock, "instant": instant - clock,
+                          "charge_p": edge_charge(time, p, instant, start, stop),
+                          "charge_n": edge_charge(time, n, instant, start, stop)})
+        total = sum(waves[f"i(v.xcore.vsense_p_{cell.name.lower()})"] for cell in CELLS)
+        swing = value_at(time, waves["v(ioutp)"], stop) - value_at(time, waves["v(ioutp)"], start)
+        stored = edge_charge(time, total - waves["i(vload_p)"], stop, start, stop)
+        # the edge's dip below IOUTP's level before it, in the first nanosecond
+        span = (time >= clock) & (time <= clock + 1e-9)
+        level = value_at(time, waves["v(ioutp)"], clock)
+        dip = level - float(numpy.min(waves["v(ioutp)"][span])) if to_p else 0.0
+        edges.append({"cells": cells, "capacitance": stored / swing, "dip": dip})
+    return edges
+
+
+def unit_currents(readings):
+    """Each selectable unit's current and each cell's fixed group sum at reference conditions, from one pass of the
+    tester's readings; a unit reading falls short of its unit, so each binary group's base reading is shared out."""
+    units = [0.0] * 150
+    fixed = [0.0] * len(CELLS)
+    toggled = unit_readings(readings)
+    for index, cell in enumerate(CELLS):
+        bits = list(cell.bits)
+        if direct(cell):
+            subsets = list(combinations(range(cell.spares), cell.enabled))
+            matrix = numpy.array([[1.0 if unit in subset else 0.0 for unit in range(cell.spares)]
+                                  for subset in subsets])
+            values = numpy.array([readings[subset_name(cell, subset)] for subset in subsets])
+            solved = numpy.linalg.lstsq(matrix, values, rcond=None)[0]
+            for unit, bit in enumerate(bits):
+                units[bit] = float(solved[unit])
+            continue
+        spare = [toggled[f"{cell.name}:{unit}"] for unit in range(cell.spares)]
+        base = readings[base_name(cell)]
+        short = base - sum(spare[unit] for unit in cell.default_units)
+        for unit, bit in enumerate(bits):
+            units[bit] = spare[unit] + (short / cell.enabled if cell.binary else 0.0)
+        if not cell.binary:
+            fixed[index] = short
+    return units, fixed
+
+
+def slope(volts, values):
+    chosen = [(v, value) for v, value in zip(volts, values) if v <= FIT_VOLTS + 1e-9]
+    return float(numpy.polyfit([v for v, _ in chosen], [value for _, value in chosen], 1)[0])
+
+
+def run_model(parameters, selection, codes, name):
+    """The model's averaged outputs over every update after the first WARM of codes: differential and IOUTP."""
+    folder_path = os.path.join(folder, "model")
+    codes_path = os.path.join(folder_path, f"{name}_codes.txt")
+    output = os.path.join(folder_path, f"{name}.txt")
+    with open(codes_path, "w") as file:
+        file.write("".join(f"{code}\n" for code in codes))
+    bits = "".join(str(bit) for bit in reversed(selection))
+    command = ["vvp", "-n", os.path.join(folder_path, "bench.vvp"), f"+dac_parameters={parameters}",
+               f"+codes={codes_path}", f"+output={output}", f"+selection={bits}", f"+points={POINTS}",
+               f"+warm={WARM}"]
+    run = subprocess.run(command, capture_output=True, text=True)
+    with open(os.path.join(folder_path, f"{name}.log"), "w") as log:
+        log.write(run.stdout + run.stderr)
+    if run.returncode != 0 or "FATAL" in run.stdout + run.stderr or "error" in (run.stdout + run.stderr).lower():
+        sys.exit(f"the model failed on {name}; see {folder_path}/{name}.log")
+    try:
+        return read_waveform(output, (len(codes) - WARM) * POINTS, 2)
+    except ValueError as error:
+        sys.exit(f"the model's {name} waveform: {error}")
+
+
+def compile_model():
+    folder_path = os.path.join(folder, "model")
+    os.makedirs(folder_path, exist_ok=True)
+    command = ["iverilog", "-g2012", "-o", os.path.join(folder_path, "bench.vvp"), str(ROOT / "model" / "dac.sv"),
+               str(ROOT / "benches" / "model_bench.sv")]
+    run = subprocess.run(command, capture_output=True, text=True)
+    if run.returncode != 0:
+        sys.exit("iverilog failed on the model:\n" + run.stdout + run.stderr)
+
+
+# selection from the tester's readings at 27 C and 1.2 V, as on a tester
+trim_readings, result = trim_die()
+selection = result.selection
+
+# the same readings at the run's supply and temperature give the units
+if (vdd, temp) == (TRIM_VOLTS, TRIM_TEMP):
+    corner_readings = trim_readings
+else:
+    corner_readings = readings_at(vdd, temp, f"bectrim readings at {vdd:g} V and {temp:g} C", "corner_readings")
+units, fixed = unit_currents(corner_readings)
+
+# cell sweeps of the trimmed die at the run's conditions
+to_p, to_n, load = cell_sweeps(trim_readings, result, {"trimmed": (selection, temp)}, vdd)["trimmed"]
+transistors = transfer_curve(SWEEP, to_p, to_n, load)
+conductance = [-slope(SWEEP, cell) for cell in to_p]
+resistance = 1 / slope(SWEEP, load)
+
+edges = driver_edges(run_edges(selection))
+rise, fall = edges[0]["cells"], edges[1]["cells"]
+capacitance = sum(edge["capacitance"] for edge in edges) / 2
+
+parameters = os.path.join(folder, "dac_parameters.txt")
+with open(parameters, "w") as file:
+    lines = [f"unit {bit} {value!r}" for bit, value in enumerate(units)]
+    lines += [f"fixed {index} {value!r}" for index, value in enumerate(fixed)]
+    lines += [f"conductance {index} {value!r}" for index, value in enumerate(conductance)]
+    lines += [f"delay_p {index} {cell['instant']!r}" for index, cell in enumerate(rise)]
+    lines += [f"delay_n {index} {cell['instant']!r}" for index, cell in enumerate(fall)]
+    # both edges' charges, the output that a cell switches to and the one it leaves
+    lines += [f"charge_on {index} {(a['charge_p'] + b['charge_n']) / 2!r}"
+              for index, (a, b) in enumerate(zip(rise, fall))]
+    lines += [f"charge_off {index} {(a['charge_n'] + b['charge_p']) / 2!r}"
+              for index, (a, b) in enumerate(zip(rise, fall))]
+    lines += [f"reference_volts 0 {TEST_VOLTS!r}", f"test_volts 0 {TEST_VOLTS!r}",
+              f"resistance_p 0 {resistance!r}", f"resistance_n 0 {resistance!r}",
+              f"capacitance_p 0 {capacitance!r}", f"capacitance_n 0 {capacitance!r}",
+              f"step 0 {PERIOD / POINTS!r}"]
+    file.write("\n".join(lines) + "\n")
+
+compile_model()
+
+# static curve: each code held one update, read over the last sixteenth of it
+ramp = run_model(parameters, selection, [0] * WARM + list(range(256)), "ramp")[1]
+model_curve = [ramp[code * POINTS + POINTS - 1] / resistance for code in range(256)]
+agreement, agreement_code = inl_agreement(model_curve, transistors)
+
+sine = [min(255, max(0, round(127.5 + 127.5 * math.sin(2 * math.pi * CYCLES * n / UPDATES)))) for n in range(UPDATES)]
+differential = run_model(parameters, selection, sine[-WARM:] + sine, "sine")[0]
+sfdr, spur_bin = sfdr_dbc(differential, CYCLES, LAST_BIN)
+largest = spurs(differential, CYCLES, LAST_BIN, 4)
+
+skews = [max(cell["gates"] for cell in edge["cells"]) - min(cell["gates"] for cell in edge["cells"]) for edge in edges]
+current_skews = [max(cell["instant"] for cell in edge["cells"]) - min(cell["instant"] for cell in edge["cells"])
+                 for edge in edges]
+mean_unit = corner_readings["full"] / 255
+
+print(f"sfdr_dbc = {sfdr:.3f}")
+print(f"sfdr_spur_mhz = {spur_bin / (UPDATES * PERIOD) / 1e6:.4f}")
+print("spurs: " + ", ".join(f"{index / (UPDATES * PERIOD) / 1e6:.3f} MHz {level:.1f} dBc" for index, level in largest))
+print(f"inl_agreement_lsb = {agreement:.5f}")
+print(f"inl_agreement_code = {agreement_code}")
+print("skew_ps is the spread of the drivers' gate crossings (gp = gn) after the falling CLK edge, worst edge")
+print(f"skew_ps = {max(skews) * 1e12:.3f}")
+print(f"current_skew_ps = {max(current_skews) * 1e12:.3f}")
+print(f"delay_ps = {sum(cell['instant'] for cell in rise + fall) / len(rise + fall) * 1e12:.2f}")
+print(f"edge_charge_fc = {sum(cell['charge_p'] for cell in rise) * 1e15:.3f}")
+print(f"edge_dip_mv = {edges[0]['dip'] * 1e3:.3f}")
+print(f"unit_mean_ua = {mean_unit * 1e6:.5f}")
+print(f"load_ohms = {resistance:.2f}")
+print(f"output_pf = {capacitance * 1e12:.4f}")
+print(f"conductance_ns_per_unit = {max(g / cell.weight for g, cell in zip(conductance, CELLS)) * 1e9:.4f}")
