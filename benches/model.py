@@ -138,7 +138,8 @@ def driver_edges(waves):
                           "charge_n": edge_charge(time, n, instant, start, stop)})
         total = sum(waves[f"i(v.xcore.vsense_p_{cell.name.lower()})"] for cell in CELLS)
         swing = value_at(time, waves["v(ioutp)"], stop) - value_at(time, waves["v(ioutp)"], start)
-        stored = edge_charge(time, total - waves["i(vload_p)"], stop, start, stop)
+        grid = numpy.linspace(start, stop, 20001)
+        stored = float(numpy.trapezoid(numpy.interp(grid, time, total - waves["i(vload_p)"]), grid))
         # the edge's dip below IOUTP's level before it, in the first nanosecond
         span = (time >= clock) & (time <= clock + 1e-9)
         level = value_at(time, waves["v(ioutp)"], clock)
@@ -232,6 +233,10 @@ edges = driver_edges(run_edges(selection))
 rise, fall = edges[0]["cells"], edges[1]["cells"]
 capacitance = sum(edge["capacitance"] for edge in edges) / 2
 
+# both edges' charges, into the output that a cell switches to and into the one it leaves
+charge_on = [(a["charge_p"] + b["charge_n"]) / 2 for a, b in zip(rise, fall)]
+charge_off = [(a["charge_n"] + b["charge_p"]) / 2 for a, b in zip(rise, fall)]
+
 parameters = os.path.join(folder, "dac_parameters.txt")
 with open(parameters, "w") as file:
     lines = [f"unit {bit} {value!r}" for bit, value in enumerate(units)]
@@ -239,16 +244,16 @@ with open(parameters, "w") as file:
     lines += [f"conductance {index} {value!r}" for index, value in enumerate(conductance)]
     lines += [f"delay_p {index} {cell['instant']!r}" for index, cell in enumerate(rise)]
     lines += [f"delay_n {index} {cell['instant']!r}" for index, cell in enumerate(fall)]
-    # both edges' charges, the output that a cell switches to and the one it leaves
-    lines += [f"charge_on {index} {(a['charge_p'] + b['charge_n']) / 2!r}"
-              for index, (a, b) in enumerate(zip(rise, fall))]
-    lines += [f"charge_off {index} {(a['charge_n'] + b['charge_p']) / 2!r}"
-              for index, (a, b) in enumerate(zip(rise, fall))]
+    lines += [f"charge_on {index} {value!r}" for index, value in enumerate(charge_on)]
+    lines += [f"charge_off {index} {value!r}" for index, value in enumerate(charge_off)]
     lines += [f"reference_volts 0 {TEST_VOLTS!r}", f"test_volts 0 {TEST_VOLTS!r}",
               f"resistance_p 0 {resistance!r}", f"resistance_n 0 {resistance!r}",
               f"capacitance_p 0 {capacitance!r}", f"capacitance_n 0 {capacitance!r}",
               f"step 0 {PERIOD / POINTS!r}"]
     file.write("\n".join(lines) + "\n")
+
+with open(os.path.join(folder, "selection.txt"), "w") as file:
+    file.write("".join(str(bit) for bit in reversed(selection)) + "\n")
 
 compile_model()
 
@@ -276,8 +281,10 @@ print("skew_ps is the spread of the drivers' gate crossings (gp = gn) after the 
 print(f"skew_ps = {max(skews) * 1e12:.3f}")
 print(f"current_skew_ps = {max(current_skews) * 1e12:.3f}")
 print(f"delay_ps = {sum(cell['instant'] for cell in rise + fall) / len(rise + fall) * 1e12:.2f}")
-print(f"edge_charge_fc = {sum(cell['charge_p'] for cell in rise) * 1e15:.3f}")
+print(f"edge_charge_fc = {sum(charge_on) * 1e15:.3f}")
 print(f"edge_dip_mv = {edges[0]['dip'] * 1e3:.3f}")
+# the model lands each edge's charge at once, so its dip is the whole charge on the output capacitance
+print(f"model_edge_dip_mv = {-sum(charge_on) / capacitance * 1e3:.3f}")
 print(f"unit_mean_ua = {mean_unit * 1e6:.5f}")
 print(f"load_ohms = {resistance:.2f}")
 print(f"output_pf = {capacitance * 1e12:.4f}")
