@@ -24,8 +24,8 @@ DIES = 1000
 UNIT_VSD = 0.25
 SUPPLY = 1.2
 LIMIT_LSB = 0.5
-# Reading noise of the tester, 1% of a unit rms on every reading, as the plan's Monte Carlo assumed; the trim's
-# toggle readings fall 2% of a unit short, as the tester's manual gives (1 to 3%).
+# Reading noise of the tester, 1% of a unit rms on every reading, as the plan's Monte Carlo assumed. A toggle
+# reading falls 2% of a unit short, as on the transistors at tt (1.8% in B2, 2.0% in B3, 2.3% in the unary cells).
 NOISE = 0.01
 LOADING = 0.02
 
@@ -68,7 +68,7 @@ def unit_currents():
             sys.exit(f"no output {path}")
         values = []
         for line in path.read_text().splitlines():
-            values += [-float(word) for word in line.split()[1:]]
+            values += [float(word) for word in line.split()[1:]]
         if len(values) != UNITS or not all(0.5 * UNIT < value < 2 * UNIT for value in values):
             sys.exit(f"{path}: {len(values)} unit currents, or some far from {UNIT * 1e6:g} uA")
         currents[temp] = numpy.array(values)
