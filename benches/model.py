@@ -8,7 +8,7 @@ import numpy
 
 from linearity import SWEEP, TRIM_TEMP, TRIM_VOLTS, cell_sweeps, readings_at, trim_die
 from spectrum import inl_agreement, read_waveform, sfdr_dbc, spurs
-from static_deck import ROOT, core_ports, sources, start, state
+from static_deck import ROOT, deck, start, state
 from tester import CELLS, unit_readings
 from tester.plan import base_name, direct, subset_name
 from transfer import transfer_curve
@@ -33,63 +33,73 @@ FIT_VOLTS = 0.22
 EDGES = (1.5e-9, 6.5e-9)
 CLOCK = "pwl(0 0 0.2n 0 0.4n {v} 1.5n {v} 1.7n 0 5.5n 0 5.7n {v} 6.5n {v} 6.7n 0)"
 CODE = "pwl(0 0 0.6n 0 0.8n {v} 5.8n {v} 6n 0)"
+CODE_NETS = [f"cell{index}" for index in range(len(CELLS))]
 WINDOW = (-0.5e-9, 3.8e-9)
 STOP = 10.5e-9
 
 
 def edge_deck(selection):
-    """A transient of the drivers and cells of the trimmed die through both full-scale edges; the core and load come
-    in the static decks' order, so that it is the same die."""
-    levels = {net: value for net, value in state(vdd, 0, selection).items() if not net.startswith("cell")}
-    ports = core_ports()
-    lines = ["bectrim driver edges", f".include {os.environ['SIGNOFF_HEADER']}",
-             f".include {os.environ['SIGNOFF_NETLIST']}", f".include {ROOT / 'spice' / 'core.sp'}", ""]
-    lines += [f"vdda VDDA 0 {vdd:g}", "vssa VSSA 0 0", "iref IREF VSSA 20u", "rref IREF VSSA 100meg",
-              "cref IREF VSSA 2p", ""]
-    # clock and code through 50 ohm with 0.2 ns edges
-    lines += [f"vclock clock_source 0 {CLOCK.format(v=f'{vdd:g}')}", "rclock clock_source CLK 50"]
-    for index in range(len(CELLS)):
-        lines += [f"vcode{index} code_source{index} 0 {CODE.format(v=f'{vdd:g}')}",
-                  f"rcode{index} code_source{index} cell{index} 50"]
-    lines += sources([levels])
-    lines.append("")
-    lines.append("xcore")
-    for first in range(0, len(ports), 12):
-        lines.append("+ " + " ".join(ports[first:first + 12]))
-    lines.append("+ core")
-    lines += ["vsense_p core_p IOUTP 0", "vsense_n core_n IOUTN 0", "xload load_p load_n VSSA load",
-              "vload_p IOUTP load_p 0", "vload_n IOUTN load_n 0", "cpad_p IOUTP VSSA 2p", "cpad_n IOUTN VSSA 2p",
-              f"vtest IOUT_TEST VSSA {TEST_VOLTS}", "vdump DUMP VSSA 0", ""]
-    vectors = ["v(CLK)", "v(IOUTP)", "v(IOUTN)", "i(vload_p)", "i(vload_n)"]
+    """A transient of the drivers and cells of the trimmed die through both full-scale edges, and its vectors by
+    name. It is a static deck's own text with clock, code and analysis replaced, so that it has the static decks'
+    top and instance order and is the same die."""
+    text = deck([state(vdd, 0, selection)], vdd, (temp,), "bectrim driver edges")
+    if ".control" not in text:
+        sys.exit("the static deck has no control section to replace")
+    # the cells sit in the core, directly or inside the logic-free top
+    core = "xanalog.xcore." if "bectrim_analog" in text else "xcore."
+    lines = []
+    replaced = set()
+    for line in text[:text.index(".control")].splitlines():
+        words = line.split()
+        if words[:2] == ["vclk", "CLK"]:
+            # clock and code through 50 ohm with 0.2 ns edges
+            lines += [f"vclock clock_source 0 {CLOCK.format(v=f'{vdd:g}')}", "rclock clock_source CLK 50"]
+            replaced.add("CLK")
+        elif len(words) == 4 and words[0] == f"v{words[1]}" and words[1] in CODE_NETS:
+            index = CODE_NETS.index(words[1])
+            lines += [f"vcode{index} code_source{index} 0 {CODE.format(v=f'{vdd:g}')}",
+                      f"rcode{index} code_source{index} {words[1]} 50"]
+            replaced.add(words[1])
+        else:
+            lines.append(line)
+        if words[:2] == ["rref", "IREF"]:
+            lines.append("cref IREF VSSA 2p")
+    if replaced != {"CLK", *CODE_NETS}:
+        sys.exit("the static deck does not hold CLK and every cell input at a constant level")
+    vectors = {"clock": "v(CLK)", "ioutp": "v(IOUTP)", "ioutn": "v(IOUTN)", "load_p": "i(vload_p)",
+               "load_n": "i(vload_n)"}
     for cell in CELLS:
         name = cell.name.lower()
-        vectors += [f"v(xcore.gp_{name})", f"v(xcore.gn_{name})", f"i(v.xcore.vsense_p_{name})",
-                    f"i(v.xcore.vsense_n_{name})"]
+        vectors |= {f"gp_{name}": f"v({core}gp_{name})", f"gn_{name}": f"v({core}gn_{name})",
+                    f"p_{name}": f"i(v.{core}vsense_p_{name})", f"n_{name}": f"i(v.{core}vsense_n_{name})"}
     lines += [".control", "set num_threads=1", f"option method=gear reltol=1e-4 temp={temp:g}",
-              "set wr_singlescale", "set wr_vecnames", f"save {' '.join(vectors)}", f"tran 2p {STOP:g} 0 20p",
-              f"wrdata edges.txt {' '.join(vectors)}", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+              "set wr_singlescale", f"save {' '.join(vectors.values())}", f"tran 2p {STOP:g} 0 20p",
+              f"wrdata edges.txt {' '.join(vectors.values())}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", list(vectors)
 
 
 def run_edges(selection):
-    run, process = start(edge_deck(selection), "edges")
+    text, names = edge_deck(selection)
+    run, process = start(text, "edges")
     code = process.wait()
     log = (run / "deck.log").read_text()
     if code != 0 or "Error" in log or "error:" in log:
         sys.exit(f"ngspice failed in {run}; see {run / 'deck.log'}")
-    return read_edges(run / "edges.txt")
+    return read_edges(run / "edges.txt", names)
 
 
-def read_edges(path):
-    """The written vectors of the edge transient by lower-case name."""
+def read_edges(path, names):
+    """The written vectors of the edge transient by name, time first."""
     if not path.exists():
         sys.exit(f"no output {path}")
-    rows = path.read_text().split("\n")
-    names = rows[0].split()
-    table = numpy.array([[float(word) for word in row.split()] for row in rows[1:] if row.strip()])
-    if table.ndim != 2 or table.shape[1] != len(names) or len(table) < 100:
+    try:
+        table = numpy.array([[float(word) for word in row.split()] for row in path.read_text().splitlines()
+                             if row.strip()])
+    except ValueError:
         sys.exit(f"{path}: unreadable")
-    return {name.lower(): table[:, index] for index, name in enumerate(names)}
+    if table.ndim != 2 or table.shape[1] != 1 + len(names) or len(table) < 100:
+        sys.exit(f"{path}: {table.shape} values, expected time and {len(names)} vectors at 100 points or more")
+    return {name: table[:, index] for index, name in enumerate(["time"] + names)}
 
 
 def crossing(time, values, level, start, stop, rising):
@@ -116,18 +126,18 @@ def edge_charge(time, current, instant, start, stop):
 def driver_edges(waves):
     """Switching instants, delays and edge charges of every cell at both full-scale edges."""
     time = waves["time"]
-    clock_high = float(numpy.max(waves["v(clk)"]))
+    clock_high = float(numpy.max(waves["clock"]))
     edges = []
     for index, nominal in enumerate(EDGES):
-        clock = crossing(time, waves["v(clk)"], clock_high / 2, nominal - 0.1e-9, nominal + 0.5e-9, False)
+        clock = crossing(time, waves["clock"], clock_high / 2, nominal - 0.1e-9, nominal + 0.5e-9, False)
         start, stop = clock + WINDOW[0], clock + WINDOW[1]
         to_p = index == 0
         cells = []
         for cell in CELLS:
             name = cell.name.lower()
-            gp, gn = waves[f"v(xcore.gp_{name})"], waves[f"v(xcore.gn_{name})"]
+            gp, gn = waves[f"gp_{name}"], waves[f"gn_{name}"]
             gates = crossing(time, gp - gn, 0.0, clock, stop, not to_p)
-            p, n = waves[f"i(v.xcore.vsense_p_{name})"], waves[f"i(v.xcore.vsense_n_{name})"]
+            p, n = waves[f"p_{name}"], waves[f"n_{name}"]
             middles = []
             for current in (p, n):
                 before, after = value_at(time, current, start), value_at(time, current, stop)
@@ -136,14 +146,14 @@ def driver_edges(waves):
             cells.append({"gates": gates - clock, "instant": instant - clock,
                           "charge_p": edge_charge(time, p, instant, start, stop),
                           "charge_n": edge_charge(time, n, instant, start, stop)})
-        total = sum(waves[f"i(v.xcore.vsense_p_{cell.name.lower()})"] for cell in CELLS)
-        swing = value_at(time, waves["v(ioutp)"], stop) - value_at(time, waves["v(ioutp)"], start)
+        total = sum(waves[f"p_{cell.name.lower()}"] for cell in CELLS)
+        swing = value_at(time, waves["ioutp"], stop) - value_at(time, waves["ioutp"], start)
         grid = numpy.linspace(start, stop, 20001)
-        stored = float(numpy.trapezoid(numpy.interp(grid, time, total - waves["i(vload_p)"]), grid))
+        stored = float(numpy.trapezoid(numpy.interp(grid, time, total - waves["load_p"]), grid))
         # the edge's dip below IOUTP's level before it, in the first nanosecond
         span = (time >= clock) & (time <= clock + 1e-9)
-        level = value_at(time, waves["v(ioutp)"], clock)
-        dip = level - float(numpy.min(waves["v(ioutp)"][span])) if to_p else 0.0
+        level = value_at(time, waves["ioutp"], clock)
+        dip = level - float(numpy.min(waves["ioutp"][span])) if to_p else 0.0
         edges.append({"cells": cells, "capacitance": stored / swing, "dip": dip})
     return edges
 
