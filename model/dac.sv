@@ -106,6 +106,7 @@ module dac_model #(
       endcase
     end
     $fclose(file);
+    if (step <= 0.0) $fatal(1, "dac_model: %0s: step must be positive", path);
   endtask
 
   // Between events each output is one RC node fed by linear sources, so its voltage and its time integral
