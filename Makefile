@@ -8,7 +8,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: all core synth layout picture rtl-test rtl-gates rtl-timing rtl-spice logic test tolerance plots \
 	linearity-direct linearity-compare mismatch headroom function settling power testmode linearity disturbance \
-	model yield
+	model yield flow driver-clock scan-power
 
 all: core synth layout
 
@@ -49,13 +49,33 @@ rtl-test:
 	iverilog -g2012 -Wall -Wno-timescale -o build/rtl/datapath_tb.vvp rtl/datapath_tb.sv rtl/datapath.sv
 	vvp -n build/rtl/datapath_tb.vvp
 
-# the kit's Verilog has timing checks that Icarus does not support and says so once a cell
-logic:
+build/rtl/bectrim_logic.v: $(RTL) rtl/synth.tcl
 	mkdir -p build/rtl
-	iverilog -g2012 -Wno-timescale -o build/rtl/logic_tb.vvp rtl/logic_tb.sv $(RTL) $(KIT_VERILOG) \
-		2> build/rtl/logic_compile.log || { cat build/rtl/logic_compile.log; exit 1; }
-	grep -v 'sorry: ifnone with an edge-sensitive path' build/rtl/logic_compile.log || true
-	vvp -n build/rtl/logic_tb.vvp
+	TOP=bectrim_logic TMPDIR=/tmp yosys -q -l build/rtl/synth_bectrim_logic.log -c rtl/synth.tcl
+
+# The same bench runs on the RTL and on the synthesised netlist with the kit's cell models, which Icarus
+# reads with one complaint a cell about timing checks that it does not support.
+LOGIC_BENCH := rtl/logic_tb.sv model/dac.sv $(KIT_VERILOG)
+logic: build/rtl/bectrim_logic.v
+	iverilog -g2012 -Wno-timescale -o build/rtl/logic_rtl.vvp $(RTL) $(LOGIC_BENCH) \
+		2> build/rtl/logic_rtl.log || { grep -v 'sorry: ifnone' build/rtl/logic_rtl.log; exit 1; }
+	iverilog -g2012 -Wno-timescale -o build/rtl/logic_gates.vvp build/rtl/bectrim_logic.v $(LOGIC_BENCH) \
+		2> build/rtl/logic_gates.log || { grep -v 'sorry: ifnone' build/rtl/logic_gates.log; exit 1; }
+	@echo "RTL"
+	vvp -n build/rtl/logic_rtl.vvp
+	@echo "synthesised netlist"
+	vvp -n build/rtl/logic_gates.vvp
+
+# the OpenROAD flow of bectrim_logic, and the drivers' clock delay that its constraints hold the cells to
+flow:
+	flow/run.sh
+
+driver-clock: core
+	python3 flow/driver_clock.py
+
+# the idle scan controller alone, at any corner
+scan-power: synth
+	BECTRIM_POWER_DECKS=scan signoff sim $(CONFIG) power --corner $(CORNER) --out build/scan-power/$(CORNER)
 
 rtl-gates: synth
 	iverilog -g2012 -Wno-timescale -o build/rtl/datapath_gates.vvp rtl/datapath_tb.sv build/rtl/datapath.v $(STDCELL)/verilog/sg13g2_udp.v $(STDCELL)/verilog/sg13g2_stdcell.v

@@ -64,19 +64,25 @@ def simulate(name, path, names, with_cells):
 
 
 def main():
-    vddd = float(os.environ.get("SIGNOFF_VDDD", os.environ["SIGNOFF_VDD"]))
-    values = {name: simulate(name, *arguments) for name, arguments in DECKS.items()}
-    scan, dac = values["scan"], values["dac"]
+    vddd = float(os.environ.get("SIGNOFF_VDDD", os.environ.get("SIGNOFF_vddd", os.environ["SIGNOFF_VDD"])))
+    # make scan-power runs the scan deck alone, at any corner
+    names = os.environ.get("BECTRIM_POWER_DECKS", " ".join(DECKS)).split()
+    values = {name: simulate(name, *DECKS[name]) for name in names}
+    scan = values["scan"]
 
     if scan["cycle_change_pct"] > SETTLED_PCT:
         sys.exit(f"the scan controller's draw moved {scan['cycle_change_pct']:.2f} % from one cycle to the next")
     for gate in ("shift_clock_v", "update_clock_v"):
         if scan[gate] > GATE_CLOSED * vddd:
             sys.exit(f"{gate} reached {scan[gate]:.3f} V with its gate closed")
+    if "dac" not in values:
+        print(f"scan_mw = {scan['scan_mw']:.6f}")
+        return
+    dac = values["dac"]
 
     print("total_mw is dac_mw, the DAC and datapath deck, plus scan_mw, the idle scan controller deck")
     print(f"dac_mw = {dac['total_mw']:.5f}")
-    print(f"scan_mw = {scan['scan_mw']:.5f}")
+    print(f"scan_mw = {scan['scan_mw']:.6f}")
     print(f"vdda_mw = {dac['vdda_mw']:.5f}")
     print(f"datapath_mw = {dac['vddd_mw']:.5f}")
     print(f"vddd_mw = {dac['vddd_mw'] + scan['scan_mw']:.5f}")

@@ -127,7 +127,7 @@ def analyse(data, vdd):
     leaks = []
     for cell in range(CELLS):
         open_node, hold, gp, gn = (data[:, 2 + 4 * cell + k] for k in range(4))
-        for rise in rises:
+        for edge, rise in zip((FIRST_RISE, FIRST_RISE + PERIOD), rises):
             opened = crossing(t, open_node, half, False, rise - 1e-9)
             held = crossing(t, hold, half, True, rise - 1e-9)
             if opened is None or held is None:
@@ -135,7 +135,8 @@ def analyse(data, vdd):
             delays.append(max(opened, held) - rise)
             high = (t > rise) & (t < rise + PERIOD / 2 - EDGE)
             moved = max(np.ptp(gp[high]), np.ptp(gn[high])) / vdd
-            leaks.append((OFFSETS[cell], moved > LEAK))
+            moment = edge + OFFSETS[cell] + DATA_EDGE / 2
+            leaks.append((moment - rise, moved > LEAK))
     return max(delays), leaks
 
 
@@ -164,7 +165,8 @@ def main():
     with ThreadPoolExecutor(args.j) as pool:
         results = dict(zip(args.runs, pool.map(lambda name: run(name, out), args.runs)))
 
-    print("run        process  supply  temp  clock delay ns  latest leaking offset ns  earliest safe offset ns")
+    # data times count from the clock's crossing at the drivers, each data edge at its own middle
+    print("run        process  supply  temp  clock delay ns  latest data that passed ns  earliest data held ns")
     worst = 0.0
     for name, (delay, leaks) in results.items():
         process, _, vdd, temp = RUNS[name]
@@ -172,8 +174,8 @@ def main():
         safe = [offset for offset, leaked in leaks if not leaked and offset > max(leaking, default=-1)]
         latest = max(leaking) if leaking else None
         print(f"{name:10} {process:7}  {vdd:.2f} V  {temp:4g}  {delay * 1e9:14.3f}  "
-              f"{'none' if latest is None else f'{latest * 1e9:.3f}':>24}  "
-              f"{min(safe) * 1e9 if safe else float('nan'):23.3f}")
+              f"{'none' if latest is None else f'{latest * 1e9:.3f}':>26}  "
+              f"{min(safe) * 1e9 if safe else float('nan'):21.3f}")
         if not safe:
             raise SystemExit(f"{name}: every offset leaked")
         worst = max(worst, delay, min(safe))

@@ -9,6 +9,11 @@ module logic_tb;
     localparam int  CELLS = 19;
     localparam int  RANDOM_CODES = 500;
     localparam int  RANDOM_VECTORS = 20;
+    // the model's ideal cells without a parameter file
+    localparam real UNIT = 2e-6;
+    localparam real LOAD = 400.0;
+    localparam real LSB_VOLTS = UNIT * LOAD;
+    localparam real TOLERANCE = 0.01;
 
     logic                   clk = 1'b0;
     logic                   rst_n;
@@ -23,6 +28,13 @@ module logic_tb;
     logic [SELECT_BITS-1:0] selb;
     logic [18:0]            tstb;
     logic [18:0]            prkb;
+    real                    ioutp;
+    real                    ioutn;
+    real                    iout_test;
+
+    logic [SELECT_BITS-1:0] loaded;
+    logic [7:0]             previous_code;
+    bit                     output_known = 1'b0;
 
     int failures = 0;
     int reset_unknowns = 0;
@@ -45,6 +57,18 @@ module logic_tb;
         .prkb        (prkb)
     );
 
+    dac_model model (
+        .CLK       (clk),
+        .\cell     (cells),
+        .tm        (tm),
+        .sel       (sel),
+        .tstb      (tstb),
+        .prkb      (prkb),
+        .IOUTP     (ioutp),
+        .IOUTN     (ioutn),
+        .IOUT_TEST (iout_test)
+    );
+
     always #(PERIOD / 2) clk = ~clk;
 
     // reference of the tester's manual (bectrim tester, Cells)
@@ -64,6 +88,13 @@ module logic_tb;
             for (int unit = 0; unit < spares(k) / 2; unit++)
                 bits[first_bit(k) + unit] = 1'b1;
         return bits;
+    endfunction
+
+    function automatic real cell_current(input int k, input logic [SELECT_BITS-1:0] selection);
+        int units = k < 4 ? 0 : 12;
+        for (int unit = 0; unit < spares(k); unit++)
+            units += selection[first_bit(k) + unit];
+        return units * UNIT;
     endfunction
 
     function automatic logic [18:0] thermometer(input logic [7:0] code);
@@ -91,6 +122,10 @@ module logic_tb;
         everything = {scan_out, tm, sel, selb, tstb, prkb, cells};
         for (int i = 0; i < $bits(everything); i++)
             if (everything[i] !== 1'b0 && everything[i] !== 1'b1)
+                count++;
+        // the model gives NaN for any unknown input
+        for (int i = 0; i < 3; i++)
+            if (i == 0 ? ioutp != ioutp : i == 1 ? ioutn != ioutn : iout_test != iout_test)
                 count++;
         return count;
     endfunction
@@ -132,6 +167,45 @@ module logic_tb;
             fail($sformatf("%s: cell = %b, expected %b", what, cells, expected));
     endtask
 
+    task automatic expect_volts(input real got, input real want, input string what);
+        checks++;
+        if (!(got - want < TOLERANCE * LSB_VOLTS && want - got < TOLERANCE * LSB_VOLTS))
+            fail($sformatf("%s: %.4f mV, expected %.4f mV", what, got * 1e3, want * 1e3));
+    endtask
+
+    task automatic expect_current(input real got, input real want, input string what);
+        checks++;
+        if (!(got - want < TOLERANCE * UNIT && want - got < TOLERANCE * UNIT))
+            fail($sformatf("%s: %.4f uA, expected %.4f uA", what, got * 1e6, want * 1e6));
+    endtask
+
+    // outputs of the model, a whole high phase after the drivers took the code
+    task automatic check_output(input logic [7:0] code, input logic [SELECT_BITS-1:0] selection);
+        real positive = 0.0;
+        real negative = 0.0;
+        logic [18:0] steered = thermometer(code);
+        for (int k = 0; k < CELLS; k++)
+            if (steered[k])
+                positive += cell_current(k, selection);
+            else
+                negative += cell_current(k, selection);
+        expect_volts(ioutp, positive * LOAD, $sformatf("IOUTP at code %0d", code));
+        expect_volts(ioutn, negative * LOAD, $sformatf("IOUTN at code %0d", code));
+        expect_current(iout_test, 0.0, $sformatf("IOUT_TEST at code %0d", code));
+    endtask
+
+    // the addressed cell at IOUT_TEST, nothing at IOUTP or IOUTN
+    task automatic check_reading(input logic [4:0] address, input logic [SELECT_BITS-1:0] selection);
+        real want = 0.0;
+        repeat (2) @(negedge clk);
+        for (int k = 0; k < CELLS; k++)
+            if (address == k || address == 31)
+                want += cell_current(k, selection);
+        expect_current(iout_test, want, $sformatf("IOUT_TEST at address %0d", address));
+        expect_volts(ioutp, 0.0, $sformatf("IOUTP in test mode at address %0d", address));
+        expect_volts(ioutn, 0.0, $sformatf("IOUTN in test mode at address %0d", address));
+    endtask
+
     // Inputs change on the falling edge, half a period from either rising edge.
     task automatic shift(input logic [WIDTH-1:0] next, output logic [WIDTH-1:0] out);
         scan_en = 1'b1;
@@ -154,25 +228,33 @@ module logic_tb;
         logic [WIDTH-1:0] out;
         shift(vector(mode, address, selection), out);
         update();
+        loaded = selection;
+        output_known = 1'b0;
     endtask
 
     task automatic apply(input logic [7:0] code);
         d = code;
         @(posedge clk);
+        if (output_known && !tm)
+            check_output(previous_code, loaded);
         @(negedge clk);
         check_cells(thermometer(code), $sformatf("code %0d", code));
+        previous_code = code;
+        output_known = 1'b1;
     endtask
 
-    // power-up: every register unknown until RST_N falls
+    // Every register is unknown until RST_N falls. It falls at time zero because the model divides by
+    // its load conductance from its first output step on, and has none until its inputs first move.
     task automatic reset_test();
         logic [WIDTH-1:0] out;
-        #1 rst_n = 1'b0;
+        rst_n = 1'b0;
         repeat (3) @(negedge clk);
         reset_unknowns += unknowns();
         check_levels(1'b0, 5'd0, reset_selection(), "in reset");
         check_cells('0, "in reset");
         rst_n = 1'b1;
         d = 8'h00;
+        loaded = reset_selection();
         @(negedge clk);
         reset_unknowns += unknowns();
         check_levels(1'b0, 5'd0, reset_selection(), "after reset");
@@ -241,6 +323,11 @@ module logic_tb;
         for (int address = 0; address < 32; address++) begin
             load(1'b1, 5'(address), selection);
             check_levels(1'b1, 5'(address), selection, $sformatf("test mode, address %0d", address));
+            check_reading(5'(address), selection);
+        end
+        for (int address = 0; address < 32; address++) begin
+            load(1'b1, 5'(address), reset_selection());
+            check_reading(5'(address), reset_selection());
         end
 
         // out of test mode, and codes run again
@@ -250,6 +337,7 @@ module logic_tb;
             apply(8'($random(seed)));
         load(1'b1, 5'd4, selection);
         check_levels(1'b1, 5'd4, selection, "test mode again");
+        check_reading(5'd4, selection);
         load(1'b0, 5'd4, reset_selection());
         check_levels(1'b0, 5'd4, reset_selection(), "normal mode again");
     endtask
@@ -279,12 +367,15 @@ module logic_tb;
         rst_n = 1'b0;
         #(PERIOD / 8);
         reset_unknowns += unknowns();
+        loaded = reset_selection();
+        previous_code = 8'h00;
         check_levels(1'b0, 5'd0, reset_selection(), "asynchronous reset");
         check_cells('0, "asynchronous reset");
         @(negedge clk);
         check_levels(1'b0, 5'd0, reset_selection(), "reset held over an edge");
         rst_n = 1'b1;
         apply(8'h81);
+        apply(8'h00);
     endtask
 
     initial begin
