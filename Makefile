@@ -74,7 +74,7 @@ driver-clock: core
 	python3 flow/driver_clock.py
 
 # the idle scan controller alone, at any corner
-scan-power: synth
+scan-power: all
 	BECTRIM_POWER_DECKS=scan signoff sim $(CONFIG) power --corner $(CORNER) --out build/scan-power/$(CORNER)
 
 rtl-gates: synth

@@ -10,8 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # the DAC with its datapath over a full-scale sine, and the scan controller idle on the same clock
 DECKS = {
-    "scan": ("benches/scan_power.sp", ["scan_mw", "cycle_change_pct", "shift_clock_v", "update_clock_v"], False),
-    "dac": ("benches/power.sp", ["total_mw", "vdda_mw", "vddd_mw"], True),
+    "scan": ("benches/scan_power.sp", ["scan_mw", "cycle_change_pct", "shift_clock_v", "update_clock_v"]),
+    "dac": ("benches/power.sp", ["total_mw", "vdda_mw", "vddd_mw"]),
 }
 # the idle draw repeats every cycle once settled
 SETTLED_PCT = 2.0
@@ -33,20 +33,18 @@ def printed(text, names):
     return values
 
 
-def deck(path, with_cells):
+def deck(path):
     text = (ROOT / path).read_text()
     text = text.replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", os.environ["PDK_ROOT"])
     title, rest = text.split("\n", 1)
-    includes = [f".include {os.environ['SIGNOFF_HEADER']}"]
-    if with_cells:
-        includes.append(f".include {os.environ['SIGNOFF_NETLIST']}")
+    includes = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
     return "\n".join([title] + includes + [rest])
 
 
-def simulate(name, path, names, with_cells):
+def simulate(name, path, names):
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve() / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(deck(path, with_cells))
+    (folder / "deck.sp").write_text(deck(path))
     init = folder.parent / ".spiceinit"
     if not init.exists():
         init = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"

@@ -1,7 +1,8 @@
 current_design bectrim_logic
 
 set period 20.0
-set driver_clock_delay 0.5
+# CLK to the later of the drivers' inner latch clocks, slowest run of make driver-clock (ss, 1.08 V, -40 C)
+set driver_clock_delay 0.155
 
 create_clock -name clk -period $period [get_ports CLK]
 set_timing_derate -early 0.95
@@ -20,4 +21,6 @@ set_output_delay [expr {-$driver_clock_delay}] -min -clock clk -add_delay [get_p
 # levels for the core and the tester's read-back, used only while the drivers stand still
 set_output_delay 0 -clock clk [get_ports {SCAN_OUT tm sel[*] selb[*] tstb[*] prkb[*]}]
 
-set_load 0.005 [all_outputs]
+# 15 fF of wire to the core, as spice/bectrim.sp estimates, and a few fF of gates
+set_load 0.02 [get_ports {cell[*] tm sel[*] selb[*] tstb[*] prkb[*]}]
+set_load 0.05 [get_ports SCAN_OUT]

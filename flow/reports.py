@@ -102,6 +102,7 @@ def figures(route_json, report_json, slack_report):
     values["cell_count"] = metric(final, "finish__design__instance__count")
     values["cell_area_um2"] = metric(final, "finish__design__instance__area")
     values["core_area_um2"] = metric(final, "finish__design__core__area")
+    values["die_area_um2"] = metric(final, "finish__design__die__area")
     return values, chosen
 
 

@@ -44,7 +44,8 @@ def write(folder, text, violations=0, cells=1268):
     (folder / "route.json").write_text(json.dumps({"detailedroute__route__drc_errors": violations}))
     (folder / "final.json").write_text(json.dumps({"finish__design__instance__count": cells,
                                                    "finish__design__instance__area": 25368.9,
-                                                   "finish__design__core__area": 47056.5}))
+                                                   "finish__design__core__area": 47056.5,
+                                                   "finish__design__die__area": 64518.5}))
     (folder / "slack.rpt").write_text(text)
     return folder / "route.json", folder / "final.json", folder / "slack.rpt"
 
