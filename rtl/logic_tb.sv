@@ -124,9 +124,7 @@ module logic_tb;
             if (everything[i] !== 1'b0 && everything[i] !== 1'b1)
                 count++;
         // the model gives NaN for any unknown input
-        for (int i = 0; i < 3; i++)
-            if (i == 0 ? ioutp != ioutp : i == 1 ? ioutn != ioutn : iout_test != iout_test)
-                count++;
+        count += (ioutp != ioutp) + (ioutn != ioutn) + (iout_test != iout_test);
         return count;
     endfunction
 
