@@ -20,6 +20,9 @@ export HOLD_SLACK_MARGIN = 0.1
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
+# fillers only, no decap cells
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
 # the platform's tracks miss the cells' grid
 export MAKE_TRACKS = $(FLOW_DIR)make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)fastroute.tcl
