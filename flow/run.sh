@@ -3,6 +3,7 @@ set -e
 cd "$(dirname "$0")/.."
 
 : "${FLOW_HOME:?the OpenROAD flow's FLOW_HOME is not set}"
+export TMPDIR=/tmp
 work=build/flow
 rm -rf $work
 mkdir -p $work
