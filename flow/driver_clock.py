@@ -118,6 +118,8 @@ def crossing(t, v, level, rising, after):
 
 
 def analyse(data, vdd):
+    if data.ndim != 2 or data.shape[1] != 2 + 4 * CELLS:
+        raise SystemExit(f"waves have shape {data.shape}, expected time, CLK and four nodes of {CELLS} drivers")
     t, clock = data[:, 0], data[:, 1]
     half = vdd / 2
     rises = [crossing(t, clock, half, True, FIRST_RISE - 1e-9), crossing(t, clock, half, True, FIRST_RISE + PERIOD - 1e-9)]
@@ -138,6 +140,16 @@ def analyse(data, vdd):
             moment = edge + OFFSETS[cell] + DATA_EDGE / 2
             leaks.append((moment - rise, moved > LEAK))
     return max(delays), leaks
+
+
+def window(leaks):
+    """The latest data time that reached a driver's output, and the earliest after it that every driver held."""
+    passed = [moment for moment, leaked in leaks if leaked]
+    latest = max(passed) if passed else None
+    held = [moment for moment, leaked in leaks if not leaked and (latest is None or moment > latest)]
+    if not held:
+        raise SystemExit("no data time was held")
+    return latest, min(held)
 
 
 def run(name, out):
@@ -170,15 +182,10 @@ def main():
     worst = 0.0
     for name, (delay, leaks) in results.items():
         process, _, vdd, temp = RUNS[name]
-        leaking = [offset for offset, leaked in leaks if leaked]
-        safe = [offset for offset, leaked in leaks if not leaked and offset > max(leaking, default=-1)]
-        latest = max(leaking) if leaking else None
+        latest, earliest = window(leaks)
         print(f"{name:10} {process:7}  {vdd:.2f} V  {temp:4g}  {delay * 1e9:14.3f}  "
-              f"{'none' if latest is None else f'{latest * 1e9:.3f}':>26}  "
-              f"{min(safe) * 1e9 if safe else float('nan'):21.3f}")
-        if not safe:
-            raise SystemExit(f"{name}: every offset leaked")
-        worst = max(worst, delay, min(safe))
+              f"{'none' if latest is None else f'{latest * 1e9:.3f}':>26}  {earliest * 1e9:21.3f}")
+        worst = max(worst, delay, earliest)
     print(f"driver_clock_delay_ns = {worst * 1e9:.3f}")
 
 
