@@ -10,12 +10,14 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # the DAC with its datapath over a full-scale sine, and the scan controller idle on the same clock
 DECKS = {
-    "scan": ("benches/scan_power.sp", ["scan_mw", "cycle_change_pct", "shift_clock_v", "update_clock_v"]),
+    "scan": ("benches/scan_power.sp", ["scan_mw", "cycle_change_pct", "shift_clock_v", "update_clock_v", "low_v",
+                                       "high_v"]),
     "dac": ("benches/power.sp", ["total_mw", "vdda_mw", "vddd_mw"]),
 }
 # the idle draw repeats every cycle once settled
 SETTLED_PCT = 2.0
-# a gated clock that reaches this fraction of the supply has let an edge through
+# a gated clock that reaches this fraction of the supply has let an edge through, and an output that
+# strays this far from its rail has lost its reset level
 GATE_CLOSED = 0.1
 
 
@@ -73,6 +75,9 @@ def main():
     for gate in ("shift_clock_v", "update_clock_v"):
         if scan[gate] > GATE_CLOSED * vddd:
             sys.exit(f"{gate} reached {scan[gate]:.3f} V with its gate closed")
+    if scan["low_v"] > GATE_CLOSED * vddd or scan["high_v"] < (1 - GATE_CLOSED) * vddd:
+        sys.exit(f"the scan controller's outputs left their reset levels: {scan['low_v']:.3f} V low, "
+                 f"{scan['high_v']:.3f} V high")
     if "dac" not in values:
         print(f"scan_mw = {scan['scan_mw']:.6f}")
         return

@@ -393,7 +393,7 @@ cprkb18 prkb18 0 5f
 set num_threads=1
 * KLU: the sparse solver spent a minute reordering this netlist
 option method=gear klu
-save i(vddd) v(VDDD) v(xscan.shift_clock) v(xscan.update_clock)
+save i(vddd) v(VDDD) v(xscan.shift_clock) v(xscan.update_clock) v(sel0) v(sel1) v(selb0) v(tm) v(tstb0) v(prkb0) v(SCAN_OUT)
 tran 0.1n 70n 0 1n
 let scan_power = -v(VDDD) * i(vddd)
 * the first cycle settles, the next two must agree
@@ -401,9 +401,19 @@ meas tran second_w avg scan_power from=30n to=50n
 meas tran third_w avg scan_power from=50n to=70n
 meas tran shift_clock_v max v(xscan.shift_clock) from=10n to=70n
 meas tran update_clock_v max v(xscan.update_clock) from=10n to=70n
+* levels that the reset left: sel0, tstb0 and prkb0 high, sel1, selb0, tm and SCAN_OUT low
+meas tran sel0_v min v(sel0) from=10n to=70n
+meas tran sel1_v max v(sel1) from=10n to=70n
+meas tran selb0_v max v(selb0) from=10n to=70n
+meas tran tm_v max v(tm) from=10n to=70n
+meas tran scan_out_v max v(SCAN_OUT) from=10n to=70n
+meas tran tstb0_v min v(tstb0) from=10n to=70n
+meas tran prkb0_v min v(prkb0) from=10n to=70n
+let low_v = max(max(sel1_v, selb0_v), max(tm_v, scan_out_v))
+let high_v = min(min(sel0_v, tstb0_v), prkb0_v)
 let scan_mw = 500 * (second_w + third_w)
 let cycle_change_pct = 100 * abs(third_w - second_w) / abs(second_w)
-print scan_mw cycle_change_pct shift_clock_v update_clock_v
+print scan_mw cycle_change_pct shift_clock_v update_clock_v low_v high_v
 .endc
 
 .end
