@@ -44,7 +44,7 @@ module dac_model #(
   realtime last = 0;
   logic [CELLS-1:0] steer = '0;
   logic [CELLS-1:0] previous = '0;
-  bit unknown = 0;
+  bit unknown = 1;
 
   function automatic int first_bit(int index);
     return index < 4 ? (1 << (index + 1)) - 2 : 30 + 8 * (index - 4);
@@ -76,6 +76,12 @@ module dac_model #(
     path = PARAMETERS;
     void'($value$plusargs("dac_parameters=%s", path));
     if (path != "") read_parameters(path);
+    // loads alone until the first input event
+    source_p = 0.0;
+    source_n = 0.0;
+    conductance_sum_p = 1.0 / resistance_p;
+    conductance_sum_n = 1.0 / resistance_n;
+    test_current = 0.0;
   end
 
   task automatic read_parameters(string path);

@@ -241,8 +241,7 @@ module logic_tb;
         output_known = 1'b1;
     endtask
 
-    // Every register is unknown until RST_N falls. It falls at time zero because the model divides by
-    // its load conductance from its first output step on, and has none until its inputs first move.
+    // every register is unknown until RST_N falls
     task automatic reset_test();
         logic [WIDTH-1:0] out;
         rst_n = 1'b0;
