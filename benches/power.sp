@@ -20,21 +20,21 @@ vclock clock_source 0 pulse(0 {vddd} 0 0.2n 0.2n 9.8n 20n)
 rclock clock_source CLK 50
 vreset reset_source 0 pwl(0 0 15n 0 15.2n {vddd})
 rreset reset_source RST_N 50
-vcode0 code_source0 0 pwl(0 0 72n 0 72.2n {vddd} 112n {vddd} 112.2n 0 152n 0 152.2n {vddd} 192n {vddd} 192.2n 0 212n 0 212.2n {vddd} 252n {vddd} 252.2n 0 292n 0 292.2n {vddd} 332n {vddd} 332.2n 0 372n 0 372.2n {vddd} 392n {vddd} 392.2n 0 432n 0 432.2n {vddd} 472n {vddd} 472.2n 0 512n 0 512.2n {vddd} 532n {vddd} 532.2n 0 572n 0 572.2n {vddd} 612n {vddd} 612.2n 0 652n 0 652.2n {vddd} 672n {vddd} 672.2n 0)
+vcode0 code_source0 0 pwl(0 0 52n 0 52.2n {vddd} 72n {vddd} 72.2n 0 92n 0 92.2n {vddd} 112n {vddd} 112.2n 0 132n 0 132.2n {vddd} 152n {vddd} 152.2n 0 172n 0 172.2n {vddd} 192n {vddd} 192.2n 0 232n 0 232.2n {vddd} 252n {vddd} 252.2n 0 272n 0 272.2n {vddd} 292n {vddd} 292.2n 0 312n 0 312.2n {vddd} 332n {vddd} 332.2n 0)
 rcode0 code_source0 D0 50
-vcode1 code_source1 0 pwl(0 0 52n 0 52.2n {vddd} 72n {vddd} 72.2n 0 112n 0 112.2n {vddd} 132n {vddd} 132.2n 0 152n 0 152.2n {vddd} 172n {vddd} 172.2n 0 232n 0 232.2n {vddd} 252n {vddd} 252.2n 0 272n 0 272.2n {vddd} 292n {vddd} 292.2n 0 332n 0 332.2n {vddd} 352n {vddd} 352.2n 0 392n 0 392.2n {vddd} 432n {vddd} 432.2n 0 452n 0 452.2n {vddd} 472n {vddd} 472.2n 0 492n 0 492.2n {vddd} 552n {vddd} 552.2n 0 572n 0 572.2n {vddd} 592n {vddd} 592.2n 0 612n 0 612.2n {vddd} 652n {vddd} 652.2n 0)
+vcode1 code_source1 0 pwl(0 0 72n 0 72.2n {vddd} 112n {vddd} 112.2n 0 132n 0 132.2n {vddd} 172n {vddd} 172.2n 0 212n 0 212.2n {vddd} 232n {vddd} 232.2n 0 272n 0 272.2n {vddd} 292n {vddd} 292.2n 0 332n 0 332.2n {vddd})
 rcode1 code_source1 D1 50
-vcode2 code_source2 0 pwl(0 0 52n 0 52.2n {vddd} 112n {vddd} 112.2n 0 152n 0 152.2n {vddd} 192n {vddd} 192.2n 0 212n 0 212.2n {vddd} 252n {vddd} 252.2n 0 292n 0 292.2n {vddd} 352n {vddd} 352.2n 0 432n 0 432.2n {vddd} 472n {vddd} 472.2n 0 512n 0 512.2n {vddd} 532n {vddd} 532.2n 0 572n 0 572.2n {vddd} 612n {vddd} 612.2n 0)
+vcode2 code_source2 0 pwl(0 0 52n 0 52.2n {vddd} 72n {vddd} 72.2n 0 92n 0 92.2n {vddd} 112n {vddd} 112.2n 0 132n 0 132.2n {vddd} 152n {vddd} 152.2n 0 172n 0 172.2n {vddd} 192n {vddd} 192.2n 0 232n 0 232.2n {vddd} 252n {vddd} 252.2n 0 272n 0 272.2n {vddd} 292n {vddd} 292.2n 0 312n 0 312.2n {vddd} 332n {vddd} 332.2n 0)
 rcode2 code_source2 D2 50
-vcode3 code_source3 0 pwl(0 0 92n 0 92.2n {vddd} 172n {vddd} 172.2n 0 232n 0 232.2n {vddd} 312n {vddd} 312.2n 0 372n 0 372.2n {vddd} 412n {vddd} 412.2n 0 492n 0 492.2n {vddd} 552n {vddd} 552.2n 0 632n 0 632.2n {vddd} 672n {vddd} 672.2n 0)
+vcode3 code_source3 0 pwl(0 0 72n 0 72.2n {vddd} 112n {vddd} 112.2n 0 132n 0 132.2n {vddd} 172n {vddd} 172.2n 0 212n 0 212.2n {vddd} 232n {vddd} 232.2n 0 272n 0 272.2n {vddd} 292n {vddd} 292.2n 0 332n 0 332.2n {vddd})
 rcode3 code_source3 D3 50
-vcode4 code_source4 0 pwl(0 0 72n 0 72.2n {vddd} 152n {vddd} 152.2n 0 172n 0 172.2n {vddd} 192n {vddd} 192.2n 0 212n 0 212.2n {vddd} 232n {vddd} 232.2n 0 252n 0 252.2n {vddd} 332n {vddd} 332.2n 0 372n 0 372.2n {vddd} 392n {vddd} 392.2n 0 472n 0 472.2n {vddd} 492n {vddd} 492.2n 0 512n 0 512.2n {vddd} 532n {vddd} 532.2n 0 552n 0 552.2n {vddd} 572n {vddd} 572.2n 0 652n 0 652.2n {vddd} 672n {vddd} 672.2n 0)
+vcode4 code_source4 0 pwl(0 0 52n 0 52.2n {vddd} 92n {vddd} 92.2n 0 152n 0 152.2n {vddd} 192n {vddd} 192.2n 0 252n 0 252.2n {vddd} 312n {vddd} 312.2n 0)
 rcode4 code_source4 D4 50
-vcode5 code_source5 0 pwl(0 0 72n 0 72.2n {vddd} 112n {vddd} 112.2n 0 292n 0 292.2n {vddd} 332n {vddd} 332.2n 0 372n 0 372.2n {vddd} 392n {vddd} 392.2n 0 432n 0 432.2n {vddd} 612n {vddd} 612.2n 0 652n 0 652.2n {vddd} 672n {vddd} 672.2n 0)
+vcode5 code_source5 0 pwl(0 0 52n 0 52.2n {vddd} 72n {vddd} 72.2n 0 172n 0 172.2n {vddd} 192n {vddd} 192.2n 0 232n 0 232.2n {vddd} 332n {vddd} 332.2n 0)
 rcode5 code_source5 D5 50
-vcode6 code_source6 0 pwl(0 0 52n 0 52.2n {vddd} 132n {vddd} 132.2n 0 152n 0 152.2n {vddd} 172n {vddd} 172.2n 0 232n 0 232.2n {vddd} 252n {vddd} 252.2n 0 272n 0 272.2n {vddd} 352n {vddd} 352.2n 0 452n 0 452.2n {vddd} 472n {vddd} 472.2n 0 492n 0 492.2n {vddd} 552n {vddd} 552.2n 0 572n 0 572.2n {vddd} 592n {vddd} 592.2n 0)
+vcode6 code_source6 0 pwl(0 0 52n 0 52.2n {vddd} 112n {vddd} 112.2n 0 132n 0 132.2n {vddd} 192n {vddd} 192.2n 0 272n 0 272.2n {vddd} 292n {vddd} 292.2n 0)
 rcode6 code_source6 D6 50
-vcode7 code_source7 0 pwl(0 0 32n 0 32.2n {vddd} 152n {vddd} 152.2n 0 252n 0 252.2n {vddd} 372n {vddd} 372.2n 0 472n 0 472.2n {vddd} 572n {vddd} 572.2n 0 672n 0 672.2n {vddd})
+vcode7 code_source7 0 pwl(0 0 32n 0 32.2n {vddd} 92n {vddd} 92.2n 0 152n 0 152.2n {vddd} 212n {vddd} 212.2n 0 252n 0 252.2n {vddd} 312n {vddd} 312.2n 0)
 rcode7 code_source7 D7 50
 
 xbectrim
@@ -83,11 +83,11 @@ vdump DUMP VSSA 0
 set num_threads=1
 option method=gear reltol=1e-4
 save i(vdda) i(vddd) v(VDDA) v(VDDD)
-tran 0.1n 695n 0 0.5n
+tran 0.1n 375n 0 0.5n
 let analog_power = -v(VDDA) * i(vdda)
 let digital_power = -v(VDDD) * i(vddd)
-meas tran analog_w avg analog_power from=50n to=690n
-meas tran digital_w avg digital_power from=50n to=690n
+meas tran analog_w avg analog_power from=50n to=370n
+meas tran digital_w avg digital_power from=50n to=370n
 let vdda_mw = 1000 * analog_w
 let vddd_mw = 1000 * digital_w
 let total_mw = vdda_mw + vddd_mw
