@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. The table
 keeps each finding with its failing case, its severity, the fix and the run or test that
 covers it. Cases 9 and 10 came from a second reading of the plan and the specification,
-and cases 11 to 14 from a review of the first cut with short runs and its waveforms.
+and cases 11 to 17 from a review of the first cut with short runs and its waveforms.
 
 .. list-table::
    :header-rows: 1
@@ -22,9 +22,10 @@ and cases 11 to 14 from a review of the first cut with short runs and its wavefo
      - high
      - Scan and shadow clocks go through the kit's clock gate. The power bench runs the
        logic as its synthesised netlist on the kit's cell SPICE and prints the VDDD part.
-     - ``power`` at tt prints ``vddd_mw`` for the datapath netlist. The scan register is
-       not built yet, so its part of this finding stays open (``scan_controller`` in the
-       pending list).
+     - ``power`` at tt runs the DAC deck with the datapath netlist on transistors, then the
+       scan controller's own deck (case 17), and prints ``total_mw`` as their sum with
+       ``vddd_mw`` and ``scan_mw``. The scan deck shows both gated clocks still (at most 43
+       uV) while CLK runs.
    * - 2
      - Each test-mode reading falls 1 to 3 % short of its unit, because adding a unit lifts
        the cascode source. A plain sum of w readings leaves each binary cell w times that
@@ -48,10 +49,12 @@ and cases 11 to 14 from a review of the first cut with short runs and its wavefo
        decoder gate, races the driver latch. RTL in d_cosim has no clock-to-output.
      - medium
      - The clocked benches run the datapath as its synthesised netlist on transistors, so
-       the race is simulated with real clock-to-output. The flow constraint belongs to the
-       OpenROAD flow, which is not set up yet.
-     - ``function`` at every corner with the datapath on transistors. The flow slack rows
-       are pending.
+       the race is simulated with real clock-to-output. The flow's constraints hold
+       cell[18:0] past the drivers' clock delay, 0.155 ns at ss, 1.08 V, -40 C, measured on
+       transistors by ``make driver-clock``, with setup to the falling edge.
+     - ``function`` at every corner with the datapath on transistors. The ``flow`` bench's
+       slack rows at the slow and fast Liberty corners with a 5 % derate, whose hold paths
+       include q[3] to cell[3].
    * - 5
      - Trimmed INL grows at -40 C, where the unit's gm/I is about 24 % higher and the
        residual is mostly threshold mismatch.
@@ -59,7 +62,8 @@ and cases 11 to 14 from a review of the first cut with short runs and its wavefo
      - The unit is sg13_lv_pmos 2/0.7 um (1.4 um2), 2.45 % sigma(dI/I) at 27 C and 2.85 %
        at -40 C from the kit's mismatch parameters and the simulated gm/I.
      - ``linearity`` at the slow corner, seeds 1 and 2, reports INL after trim at -40 C.
-       The model's yield run belongs to the model, which is not built yet.
+       ``make yield`` draws 1,000 dies from the unit sigma measured at -40, 27 and 105 C
+       and trims each (datasheet, Yield).
    * - 6
      - Once the unary cell is drawn, its devices are renumbered, so the headroom bench
        could not probe their Vdsat without ``--schematic``.
@@ -89,10 +93,14 @@ and cases 11 to 14 from a review of the first cut with short runs and its wavefo
        tst and prk buses, or a scan bit order that the tester and RTL read differently,
        would pass every row and leave no die trimmable.
      - high
-     - The scan bit order is defined in the README (Scan register). Once the scan register
-       exists, ``testmode`` and ``linearity`` drive the core through bectrim's own
-       connections with the levels that the RTL holds after shifting the tester's vectors.
-     - Not built yet: ``scan_test_path`` in the pending list.
+     - The tester writes each state as a 156-bit scan vector. The static benches shift the
+       vectors through the scan controller's RTL in Icarus and drive the logic-free top,
+       which spice/core.py writes with bectrim's own wiring from the scan controller to the
+       core, with the levels that the RTL then holds.
+     - ``testmode`` and ``linearity`` at every corner. Three copies were run once at tt,
+       seeds 1 and 2, and each failed ``test_reading``: tst and prk buses swapped in the
+       wiring (105.8 %), the tester shifting sel[0] first (103.7 %), and the RTL shifting
+       the other way (1.6e11 %, test mode never left).
    * - 10
      - An SFDR taken from one settled sample per update holds no trace of switch skew, so
        a skew that rises 0.5 ns across the unary cells would still pass.
@@ -100,7 +108,8 @@ and cases 11 to 14 from a review of the first cut with short runs and its wavefo
      - The model's spectrum comes from its output waveform over the same 4096 updates, at
        least 16 points an update, each averaged over its interval, with spurs searched up
        to 25 MHz.
-     - Not built yet: ``sfdr_waveform`` in the pending list.
+     - ``model`` at every corner, seeds 1 and 2. The planted fault ``late_unary_cell``
+       (case 16) makes U8 switch about 1.1 ns late and fails ``sfdr`` at 53.9 dBc at tt.
    * - 11
      - vbc came from a 0.5/1.2 um diode unlike the 1/0.3 um array cascode, so the unit's Vsd
        was the difference of two unlike Vsg. The array cascode of U8 fell to -14.4 mV over
@@ -124,8 +133,7 @@ and cases 11 to 14 from a review of the first cut with short runs and its wavefo
      - Each cell's current against its output voltage is swept with every cell steered to
        IOUTP, then to IOUTN, with no driver flipping, and every code is solved against the
        load's own swept I-V. Command benches run their decks one after another. The logic
-       fault is caught by the datapath's Icarus bench instead of the function deck at every
-       corner.
+       fault is caught by the logic bench instead of the function deck at every corner.
      - CI's wall time and CPU time on a busy machine, in the README. ``make
        linearity-direct`` at the slow corner against the fast curves of the same die, after
        the last netlist change: within 0.00001 LSB at every code for seed 1 (README,
@@ -150,5 +158,31 @@ and cases 11 to 14 from a review of the first cut with short runs and its wavefo
      - medium
      - The real-number model carries each driver's edge charge, taken from a short
        transient of the drivers and cells at the run's corner.
-     - The covering run belongs to the model, which is not built yet (``model`` and
-       ``sfdr_waveform`` in the pending list).
+     - ``model`` at every corner prints the transistors' dip (``edge_dip_mv``, 17.5 mV at
+       the slow corner) beside the model's (``model_edge_dip_mv``, 20.0 mV), and the
+       spectrum includes the charge.
+   * - 15
+     - Model parameters taken from readings at 27 C and 1.2 V make the agreement row measure
+       drift, and understate the spurs at -40 C, where gm/I is about 24 % higher.
+     - high
+     - The selection comes from the tester's readings at 27 C and 1.2 V. A second pass of
+       the same readings at the run's supply and temperature gives the unit currents and
+       fixed-group sums, and the cell sweeps and the edge transient run there too, on the
+       same top and instance order.
+     - ``model`` at every corner, seeds 1 and 2 (``model_agreement`` and ``sfdr``).
+   * - 16
+     - Every driver is one subcircuit, so a planted slip in spice/driver.sp delays every
+       cell alike and leaves the spectrum clean. One unary cell needed about 0.7 ns of skew
+       to fall below 56 dBc.
+     - medium
+     - The slip is planted on one instance. The model was tried first with a delay added by
+       hand to U8 (0.4 ns gave 61.5 dBc, 0.7 ns 56.6 dBc and 1 ns 53.4 dBc).
+     - The fault ``late_unary_cell`` writes U8's gate wires as 0.5 pF in spice/core.py and
+       fails ``sfdr``.
+   * - 17
+     - The scan controller on the kit's cell SPICE is about 10,000 transistors, six times
+       the DAC, so a power transient of the whole circuit would take about 18 minutes.
+     - high
+     - The scan controller's idle VDDD draw comes from a short deck of its own (CLK at
+       50 MHz, SCAN_EN and SCAN_UPDATE low), added to the DAC's deck in one command bench.
+     - ``power`` at tt (``scan_mw`` 0.0016 mW).
