@@ -101,3 +101,55 @@ layer stood out of the one derived from the n-well and left slivers under 1 um, 
 edge now stays 1.8 um from every tap centre. M2.d: a tap's Metal2 was under the least area
 and is now a 0.6 um square. LU.a: two rows had devices over 20 um from a tap, so every row
 now has a tap at each side and more sit below the switches.
+
+## Scan registers unknown after reset
+The first benches of the scan controller held RST_N low from time zero. Its registers reset
+only on a falling edge of RST_N and their clocks are gated off, so every output stayed
+unknown, and the level runner stopped on an unknown tm. The benches now start RST_N unknown
+or high and pull it low afterwards.
+
+## Buffers between scan stages
+Yosys passed the plain register-to-register wires of the scan chain to abc, which returned
+206 sg13g2_buf_1 cells. `opt -purge` ahead of abc took the scan controller from 779 to 573
+cells and left the datapath netlist unchanged.
+
+## Model outputs stuck at NaN
+The model advanced its RC outputs on a free-running step from time zero, dividing by a load
+conductance that was set only at the first input event. Whether that event came first
+depended on event order at time zero. The conductances now start at the loads alone.
+
+## Model bench read a static initialiser once
+A `real` declared with an initialiser inside a loop of the model's bench took its value only
+once, so each update's average was wrong and the first INL agreement read 63 LSB. It is now
+a plain assignment on every pass, and the agreement came to 0.04 LSB.
+
+## Output capacitance from the second edge
+The first fit of the output capacitance assumed IOUTP settled before the second edge of the
+edge transient and read 2.39 pF. It is now the integral of the cell currents less the load's
+current over the window, 2.25 pF.
+
+## Binary drivers late
+The dummy gates of the binary cells, there to give each driver a unary cell's load, carried
+more charge than the switches they stand for, so the binary cells switched 14 to 20 ps after
+the unary cells and the skew was 25 ps at tt. Cutting the dummies to two thirds of the
+missing switches brought their gate crossings within 4 ps of the unary cells' at every
+corner. Tying the dummies' source and drain to the cell's cascode drain instead made B0's
+current 60 to 90 ps late and was dropped.
+
+## Driver mismatch over the skew budget
+With minimum-size devices the drivers' own mismatch spread the gate crossings over 31 ps at
+the slow corner. Twice the width brought it to 15.9 ps (seed 1) and 21.7 ps (seed 2). Three
+and four times the width lowered the gate spread further but spread the cell currents' mid
+points over 35 to 62 ps, because the heavier gate edges couple into the cells, so the drivers
+stay at twice the width and driver_skew stays unmet at the slow corner, seed 2.
+
+## Model fault too weak with wider drivers
+Planted as 0.25 pF on U8's gate wires, the late cell switched only 0.5 ns late once the
+drivers were widened, about 60 dBc, which passes the row. The fault writes 0.5 pF, about
+1.1 ns late and 53.9 dBc.
+
+## Scan power deck too long
+The scan controller idle on the cell SPICE (about 10,000 transistors) first took 10 min 19 s
+over 13 clock cycles, 57 s of it in the sparse solver's reordering. It now runs on KLU for
+70 ns, one cycle to settle and two that must agree within 2 %, about 2 minutes. Reltol 1e-3
+read 10 % low and was not kept.
