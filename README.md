@@ -21,8 +21,10 @@ digital to analog converters", section III).
                                                                     └─► DUMP
 ```
 
-The scan register is not built yet. Until it is, the select, address and mode levels are
-ports of bectrim and supply-level sources in the benches.
+The logic (rtl/) holds the input register and thermometer decoder, and a scan controller
+whose 156-bit register carries the test-mode bit, the cell address and the 150 select bits.
+A real-number SystemVerilog model (model/) with parameters taken from transistor runs gives
+the spectrum. The tester procedure (tester/) trims each die through the scan register.
 
 ## Results
 
@@ -84,11 +86,18 @@ Yosys, KLayout, Magic, Netgen, the IHP kit under PDK_ROOT and `signoff` on the P
 
 `.ci/run` installs what it needs and calls `make test`. Any other bench runs at one corner
 with `make BENCH CORNER=slow` (BENCH is headroom, function, settling, power, testmode,
-linearity or disturbance).
+linearity, disturbance or model).
 
 | command | does |
 |---|---|
 | `make layout` | the unary cell's GDS in build/layout/ |
+| `make logic` | the logic bench and reset test on the RTL and on the synthesised netlist |
+| `make flow` | the OpenROAD flow of the logic (build/flow/) and its slack and violations |
+| `make driver-clock` | the drivers' clock delay on transistors at ss and ff, -40 and 105 C, for the flow's hold constraint |
+| `make scan-power CORNER=tt` | the scan controller idle on the kit's cell SPICE |
+| `make model CORNER=slow` | the model bench at one corner |
+| `make yield` | 1,000 model dies trimmed at -40, 27 and 105 C (build/yield/) |
+| `make noise` | output noise at mid-scale from .noise at tt, slow and fast, an estimate |
 | `make picture` | doc/unary_cell.png from that GDS |
 | `make mismatch` | linearity, testmode and disturbance on ten dies at tt and slow, and their spread (about 40 minutes on 5 cores) |
 | `make linearity-direct CORNER=slow` | the transfer curves as one .dc sweep of the codes, for comparison |
@@ -119,9 +128,17 @@ would need at least 80 minutes for the same CPU time.
 | driver | spice/driver.sp | latched low-crossing driver of one data pair, both switches off in test mode |
 | load | spice/load.sp | two 400 ohm rppd resistors to VSSA |
 | core | spice/core.sp | bias, 19 drivers and 19 cells with a 0 V sense source at each cell output and estimated wire loads outside the cells (made by spice/core.py) |
-| bectrim | spice/bectrim.sp | core and datapath logic, in that order (made by spice/core.py) |
+| bectrim | spice/bectrim.sp | core and datapath, in that order, with the scan controller's outputs as ports (made by spice/core.py) |
+| bectrim_analog | spice/bectrim_analog.sp | the core alone with bectrim's own wiring from the scan controller's outputs, for the static benches (made by spice/core.py) |
 | datapath | rtl/datapath.sv | input register and thermometer decoder, synthesised to sg13g2_stdcell |
-| tester | tester/ | reading plan, trim search, trim reach and INL arithmetic of the production test |
+| scan_controller | rtl/scan_controller.sv | scan and shadow registers behind two sg13g2_lgcp_1 clock gates, address decoder |
+| bectrim_logic | rtl/logic.sv | datapath and scan controller, the design of the OpenROAD flow |
+| dac_model | model/dac.sv | real-number model of the DAC |
+| tester | tester/ | reading plan, scan vectors, trim search, trim reach and INL arithmetic of the production test |
+
+spice/bectrim.sp leaves the scan controller out because the select, address and mode bits
+hold still in every analog run; the clocked decks hold them at the levels the RTL takes at
+reset, and the scan controller's own supply current comes from its deck in the power bench.
 
 The unit is sg13_lv_pmos 2/0.7 um. At 2 uA its gm/I is 13.1 /V at 27 C and 15.3 /V at
 -40 C, so the kit's mismatch (2.2 mV um threshold, 0.33 % um beta) gives sigma(dI/I) of
@@ -173,33 +190,83 @@ stay schematics.
 | IREF | input | 20 uA drawn out of the pin, which sits 0.33 V (slow corner) to 0.77 V (fast corner) above VSSA, 0.54 V at tt |
 | CLK | input | 50 MHz sample clock, drivers transparent while low |
 | D[7:0] | input | straight binary code, taken on the rising CLK edge |
-| RST_N | input | asynchronous reset of the input register |
-| tm | input | test mode, both data switches of every cell off (scan register bit until built) |
-| sel[149:0], selb[149:0] | input | unit selection, true and inverted (scan register until built) |
-| tstb[18:0], prkb[18:0] | input | per cell, low steers the cell to IOUT_TEST or parks it on DUMP (scan register until built) |
+| RST_N | input | asynchronous reset of the input, scan and shadow registers, active low |
+| SCAN_EN | input | shifts the scan register on each rising CLK edge while high |
+| SCAN_IN | input | serial data into the scan register |
+| SCAN_UPDATE | input | loads the shadow register on the rising CLK edge while high |
+| SCAN_OUT | output | end of the scan register (bit 155) |
 | IOUTP, IOUTN | output | to the on-chip loads, 0 to 0.2 V |
 | IOUT_TEST | output | test current, held at 0.1 V by the tester |
 | DUMP | output | disabled units and parked cells, tied to VSSA outside |
 
-Address 0 to 3 is B0 to B3, 4 to 18 is U1 to U15, and 31 is every cell. Cell k owns
-sel bits as listed in the tester's manual (bectrim tester, Cells), and a reset selects the lower half of every group.
+SCAN_EN, SCAN_IN and SCAN_UPDATE change on the falling CLK edge. The inputs must hold the
+selection still while the DAC runs, and the register draws no clock power then.
 
 ## Scan register
 
-The scan register is planned as 156 bits behind a shadow register loaded on SCAN_UPDATE.
-The tester shifts the test-mode bit first, then address[4] down to address[0], then sel[149]
-down to sel[0], one bit on each rising CLK edge while SCAN_EN is high, so that sel[0] sits
-next to SCAN_IN and tm next to SCAN_OUT after 156 edges. The shadow register decodes the
-address into tstb and prkb: in test mode the addressed cell (every cell at 31) steers to
-IOUT_TEST and every other cell parks. Once it exists, the testmode and linearity benches
-drive the core through bectrim's own connections with the levels that the RTL holds after
-shifting the tester's vectors.
+The scan register is 156 bits long. The tester shifts the test-mode bit first, then
+address[4] down to address[0], then sel[149] down to sel[0], one bit on each rising CLK edge
+while SCAN_EN is high, so that sel[0] sits next to SCAN_IN and tm next to SCAN_OUT after 156
+edges. A rising edge with SCAN_UPDATE high copies the register into the shadow register,
+which drives the core. Shift and shadow registers each have their own clock through the
+kit's clock gate sg13g2_lgcp_1, enabled by SCAN_EN and by SCAN_UPDATE, so no flip-flop of
+the scan controller toggles while the DAC runs. RST_N loads both registers with the reset
+value.
+
+| bits | field | reset |
+|---|---|---|
+| 155 | tm, test mode | 0 |
+| 154:150 | address[4:0] | 0 |
+| 149:30 | sel of U15 down to U1, 8 bits each (U1 at 37:30) | 0x0F each |
+| 29:14 | sel of B3 | 0x00FF |
+| 13:6 | sel of B2 | 0x0F |
+| 5:2 | sel of B1 | 0x3 |
+| 1:0 | sel of B0 | 0x1 |
+
+selb is the inverse of sel. In normal mode every tstb and prkb is high. In test mode the
+addressed cell (0 to 3 for B0 to B3, 4 to 18 for U1 to U15, 31 for every cell) has tstb low
+and every other cell has prkb low; any other address parks every cell. Bits within a cell's
+group follow the tester's manual (bectrim tester, Cells).
+
+The static benches take each state as the tester writes it, shift it through the RTL in
+Icarus (benches/scan_levels.py, rtl/scan_levels_tb.sv) and drive bectrim_analog with the
+levels the shadow register then holds. A swap of the tst and prk buses in the wiring, or a
+scan order read differently by the tester and the RTL, fails the test_reading row (design
+review, case 9).
 
 ## Model
 
-The real-number model is not built yet. Its SFDR will come from its output waveform over
-4096 updates at 16 points or more an update, each point averaged over its interval, with
-spurs searched up to 25 MHz, so that switch skew reaches the spectrum.
+model/dac.sv is a real-number DAC of 330 unit currents. A cell at output voltage V carries
+
+    I_k(V) = F_k + sum of u_j over its enabled units + g_k (0.1 V - V)
+
+where F_k is the fixed group's measured sum (each of its 12 units F_k/12) and g_k its output
+conductance. Each driver is transparent while CLK is low and steers its cell after its own
+delay toward IOUTP or IOUTN. Each output is one node of 400 ohm (as fitted) and its
+capacitance, C dV/dt = sum of the currents steered there - V/R, solved exactly between
+events, and at a switching instant each output steps by the cell's measured edge charge over
+C. In test mode IOUT_TEST carries the addressed cells' current at 0.1 V. With no parameter
+file it is an ideal DAC of 2 uA units, which the logic bench uses.
+
+The model bench (benches/model.py) takes every parameter from simulations of one die at the
+run's corner and sample, all written by the static decks' own code so that they share one top
+and instance order:
+
+| parameter | from |
+|---|---|
+| selection | the tester's trim of the 170 readings at 27 C and 1.2 V |
+| u_j, F_k | the same 170 readings again at the run's supply and temperature |
+| g_k, R | straight-line fits of the cell sweeps from 0 to 0.22 V |
+| transistors' INL | the fast transfer curve of the same sweeps |
+| delay, edge charge, C | a 10.5 ns transient of the drivers and cells through both full-scale edges |
+
+It then runs the model in Icarus. `sfdr_dbc` comes from IOUTP - IOUTN over 4096 updates of a
+full-scale sine of 401 cycles (4.895 MHz) at 50 MS/s, 16 points an update, each point the
+average over its interval, with spurs searched up to 25 MHz. `inl_agreement_lsb` is the
+largest difference between the model's INL (the last sixteenth of each code's update of a
+ramp) and the transistors' at any code. `skew_ps` is the spread of the 19 drivers' gate
+crossings (gp = gn) after the falling CLK edge, worse of the two full-scale edges, and
+`current_skew_ps` the spread of the cell currents' mid points.
 
 ## Benches
 
@@ -208,14 +275,18 @@ spurs searched up to 25 MHz, so that switch skew reaches the spectrum.
 | headroom | deck | `margin_mv`, least Vds - Vdsat of unit, cascode and data switch of U8 at code 255 (Vdsat from B3); the margin of every bias device, `bias_margin_mv` and `least_margin_mv` |
 | function | clocked deck | `code_error_lsb` over a sequence with every carry, `unit_ua` from full scale |
 | settling | clocked deck | `time_ns` from the falling CLK edge to the last entry into 0.5 LSB, `crossing_v`, `cascode_margin_mv`, `tail_lsb` 19 ns after the edge |
-| power | clocked deck | `total_mw`, `vdda_mw`, `vddd_mw` over a 4.69 MHz full-scale sine |
+| power | command | `total_mw` = `dac_mw` + `scan_mw`: the DAC deck over 16 updates of a full-scale sine of three cycles with the datapath on transistors (`vdda_mw`, `datapath_mw`), then the scan controller idle on its own deck |
 | testmode | command | `read_error_pct`, worst spare's test-mode reading against its normal-mode contribution |
 | linearity | command | `inl_after_lsb` (worst of -40, 27 and 105 C), `inl_drift_lsb`, `inl_before_lsb` (tt only), `binary_sawtooth_lsb`, `trim_edge_cells`, the two guard figures |
 | step | deck, unary_cell.toml | `time_ns`, one unary cell through its driver into 400 ohm and 2 pF, from the clock edge to within half a unit |
 | disturbance | command | `rejection_db`, two trimmed unary cells, 10 fF from a source onto vbu, 1 kHz to 100 MHz |
+| model | command | `sfdr_dbc`, `inl_agreement_lsb`, `skew_ps` and the model's parameters (Model) |
+| logic | command, no corners | `failures` of the logic bench around the model, on the RTL and on the synthesised netlist, and `reset_unknowns` |
+| flow | command, no corners | `route_violations`, `slack_slow_ns`, `slack_fast_ns` from the OpenROAD flow (flow/run.sh) |
+| noise | deck, make noise | differential output noise at code 128 from .noise, to 25 MHz and to 1 GHz |
 
-Static benches (headroom, testmode, linearity, disturbance) hold CLK low, drive the core's
-cell inputs directly and run at reltol 1e-6. Currents are read by 0 V sources between core
+Static benches (headroom, testmode, linearity, disturbance, noise) hold CLK low, drive the
+core's cell inputs directly and run at reltol 1e-6. Currents are read by 0 V sources between core
 and load. Clocked benches run the datapath as its synthesised netlist on the kit's cell
 SPICE, from a 50 ohm clock with 0.2 ns edges, at reltol 1e-4 with method gear, with 2 pF on
 the reference pin. A command bench runs its decks one after another.
@@ -243,7 +314,9 @@ node. A static run stops if ngspice falls back to a transient operating point.
 | spice/ | one block a file |
 | layout/ | the KLayout script of the unary cell and its picture |
 | benches/ | decks and command benches, and the configuration of the crossed corners |
-| rtl/ | datapath logic, its Icarus bench and the Yosys script |
+| rtl/ | datapath and scan controller, their Icarus benches and the Yosys script |
+| model/ | the real-number DAC and the yield study |
+| flow/ | the OpenROAD configuration, constraints, script and report reader |
 | tester/ | the tester's procedure |
 | signoff/ | configurations, the locked limits, pending |
 | tests/ | Python tests, cases and planted faults |
