@@ -138,6 +138,7 @@ plots:
 	python3 doc/plots.py inl $(RUNS)/linearity/tt_sample_1 doc/inl_tt.png
 	python3 doc/plots.py inl $(RUNS)/linearity/slow_sample_1 doc/inl_slow.png
 	python3 doc/plots.py settling $(RUNS)/settling/slow doc/settling_slow.png
+	python3 doc/plots.py spectrum $(RUNS)/model/slow_sample_1 doc/spectrum_slow.png
 
 # 1,000 dies drawn from the unit spread of one deck of unit instances at -40, 27 and 105 C, trimmed by the tester
 yield:

@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -9,6 +10,11 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tester import endpoint_inl  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+from spectrum import read_waveform, spectrum as amplitudes  # noqa: E402
+
+UPDATES, POINTS, CYCLES, LAST_BIN, RATE = 4096, 16, 401, 2048, 50e6
 
 
 def inl(run, out):
@@ -49,5 +55,22 @@ def settling(run, out):
     figure.savefig(out)
 
 
+def spectrum(run, out):
+    differential = read_waveform(Path(run) / "model" / "sine.txt", UPDATES * POINTS, 2)[0]
+    amplitude = amplitudes(differential)
+    bins = range(1, LAST_BIN + 1)
+    levels = [20 * math.log10(max(amplitude[index], 1e-30) / amplitude[CYCLES]) for index in bins]
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axis.plot([index * RATE / UPDATES / 1e6 for index in bins], levels, linewidth=0.6)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("dBc")
+    axis.set_xlim(0, 25)
+    axis.set_ylim(-120, 5)
+    axis.grid(alpha=0.3)
+    axis.set_title(f"{Path(run).name}, model, 4.895 MHz full-scale sine at 50 MS/s", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 if __name__ == "__main__":
-    {"inl": inl, "settling": settling}[sys.argv[1]](sys.argv[2], sys.argv[3])
+    {"inl": inl, "settling": settling, "spectrum": spectrum}[sys.argv[1]](sys.argv[2], sys.argv[3])
