@@ -137,16 +137,21 @@ corner. Tying the dummies' source and drain to the cell's cascode drain instead 
 current 60 to 90 ps late and was dropped.
 
 ## Driver mismatch over the skew budget
-With minimum-size devices the drivers' own mismatch spread the gate crossings over 31 ps at
-the slow corner. Twice the width brought it to 15.9 ps (seed 1) and 21.7 ps (seed 2). Three
-and four times the width lowered the gate spread further but spread the cell currents' mid
-points over 35 to 62 ps, because the heavier gate edges couple into the cells, so the drivers
-stay at twice the width and driver_skew stays unmet at the slow corner, seed 2.
+With minimum-size devices the drivers' own mismatch spreads the gate crossings over 31 to
+34 ps at the slow corner. Twice the width brought it to 15.9 ps (seed 1) and 21.7 ps (seed
+2), and three and four times the width lowered the gate spread further but spread the cell
+currents' mid points over 35 to 62 ps, because the heavier gate edges couple into the cells.
+A full CI run then found the unary cell's step row at 10.09 ns at the fast corner with the
+drivers at twice the width. The rising CLK edge, which closes the latch, coupled into gp and
+moved the cell's current by about 0.8 uA, more than half of one of its units, for about 0.2
+ns, ten nanoseconds after the step had settled. The drivers went back to their first widths
+(step 0.61 ns at fast), and driver_skew stays unmet at 33.7 ps at the slow corner, seed 2.
 
 ## Model fault too weak with wider drivers
-Planted as 0.25 pF on U8's gate wires, the late cell switched only 0.5 ns late once the
-drivers were widened, about 60 dBc, which passes the row. The fault writes 0.5 pF, about
-1.1 ns late and 53.9 dBc.
+Planted as 0.25 pF on U8's gate wires, the late cell switched only 0.5 ns late with the
+drivers at twice the width, about 60 dBc, which passes the row. The fault writes 0.5 pF. With
+the drivers back at their first widths U8 is 2.3 to 2.4 ns late and the model reads 49.1 dBc
+at tt.
 
 ## Scan power deck too long
 The scan controller idle on the cell SPICE (about 10,000 transistors) first took 10 min 19 s
