@@ -109,7 +109,7 @@ and cases 11 to 17 from a review of the first cut with short runs and its wavefo
        least 16 points an update, each averaged over its interval, with spurs searched up
        to 25 MHz.
      - ``model`` at every corner, seeds 1 and 2. The planted fault ``late_unary_cell``
-       (case 16) makes U8 switch about 1.1 ns late and fails ``sfdr`` at 53.9 dBc at tt.
+       (case 16) makes U8 switch about 2.4 ns late and fails ``sfdr`` (@@FAULTSFDR@@).
    * - 11
      - vbc came from a 0.5/1.2 um diode unlike the 1/0.3 um array cascode, so the unit's Vsd
        was the difference of two unlike Vsg. The array cascode of U8 fell to -14.4 mV over
@@ -158,9 +158,10 @@ and cases 11 to 17 from a review of the first cut with short runs and its wavefo
      - medium
      - The real-number model carries each driver's edge charge, taken from a short
        transient of the drivers and cells at the run's corner.
-     - ``model`` at every corner prints the transistors' dip (``edge_dip_mv``, 17.5 mV at
-       the slow corner) beside the model's (``model_edge_dip_mv``, 20.0 mV), and the
-       spectrum includes the charge.
+     - ``model`` at every corner prints the transistors' dip (``edge_dip_mv``) beside the
+       model's (``model_edge_dip_mv``): 18.8 and 18.7 mV at tt, 16.5 and 17.3 mV at slow,
+       20.6 and 10.7 mV at fast, seed 1. The spectrum includes the charge and reads 67.7 dBc
+       at every corner.
    * - 15
      - Model parameters taken from readings at 27 C and 1.2 V make the agreement row measure
        drift, and understate the spurs at -40 C, where gm/I is about 24 % higher.
@@ -178,7 +179,7 @@ and cases 11 to 17 from a review of the first cut with short runs and its wavefo
      - The slip is planted on one instance. The model was tried first with a delay added by
        hand to U8 (0.4 ns gave 61.5 dBc, 0.7 ns 56.6 dBc and 1 ns 53.4 dBc).
      - The fault ``late_unary_cell`` writes U8's gate wires as 0.5 pF in spice/core.py and
-       fails ``sfdr``.
+       fails ``sfdr`` at every corner and seed in CI.
    * - 17
      - The scan controller on the kit's cell SPICE is about 10,000 transistors, six times
        the DAC, so a power transient of the whole circuit would take about 18 minutes.

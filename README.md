@@ -29,11 +29,11 @@ the spectrum. The tester procedure (tester/) trims each die through the scan reg
 ## Results
 
 Each figure is the worst over the corners and mismatch samples that the row names, from the
-`signoff run` of `.ci/run` on commit 8d5b46b, run on a clean clone. The fifteen unary cells
-are the extracted layout (capacitance only) in every run; the bias, binary cells, drivers and
-load are schematics with estimated wire loads. The corners are tt (1.2 V, 27 C), slow (ss,
-1.08 V, -40 C, wcs resistors) and fast (ff, 1.32 V, 105 C, bcs resistors). Rows marked
-project are the project's own.
+`signoff run` of `.ci/run` on commit 30f13bc, run on a clean clone. The fifteen unary cells
+are the extracted layout (capacitance only) in every transistor run; the bias, binary cells,
+drivers and load are schematics with estimated wire loads. The corners are tt (1.2 V, 27 C),
+slow (ss, 1.08 V, -40 C, wcs resistors) and fast (ff, 1.32 V, 105 C, bcs resistors). Rows
+marked project are the project's own.
 
 | row | limit | figure | worst at | source | run |
 |---|---|---|---|---|---|
@@ -47,32 +47,44 @@ project are the project's own.
 | test_reading | at most 1 % | 0.277 % | slow, seed 1 | extracted unary cells | testmode/slow_sample_1 |
 | disturbance | at least 40 dB | 46.8 dB | slow, seed 2 | extracted unary cells | disturbance/slow_sample_2 |
 | settling | at most 12 ns | 7.16 ns | slow | extracted unary cells | settling/slow |
-| power | at most 1.8 mW | 0.902 mW | tt | extracted unary cells | power/tt |
+| power | at most 1.8 mW | 0.915 mW | tt | extracted unary cells, logic on cell SPICE | power/tt |
+| sfdr | at least 56 dBc | 67.7 dBc | tt, seed 2 | model | model/tt_sample_2 |
+| sfdr_stretch | at least 60 dBc (stretch) | 67.7 dBc | tt, seed 2 | model | model/tt_sample_2 |
+| model_agreement | at most 0.1 LSB | 0.070 LSB | slow, seed 2 | model, extracted unary cells | model/slow_sample_2 |
+| driver_skew (project) | at most 20 ps | 33.7 ps, not met | slow, seed 2 | extracted unary cells | model/slow_sample_2 |
+| logic_bench | 0 | 0 failures of 5,238 checks | | RTL and synthesised netlist | logic/tt |
+| logic_reset | 0 | 0 unknown outputs | | RTL and synthesised netlist | logic/tt |
+| flow_route | 0 | 0 | | OpenROAD flow | flow/tt |
+| flow_slack_slow | at least 0 ns | 0.236 ns (hold) | slow Liberty | OpenROAD flow | flow/tt |
+| flow_slack_fast | at least 0 ns | 0.097 ns (hold) | fast Liberty | OpenROAD flow | flow/tt |
 | step (project, unary_cell.toml) | at most 2 ns | 1.026 ns | slow | extracted unary cell | step/slow |
 | unary_cell.area_um2 | | 1335.8 um2 | | layout | unary_cell.toml |
-| sfdr, sfdr_stretch | at least 56 (60) dBc | not built | | model | |
-| model_agreement | at most 0.1 LSB | not built | | model | |
-| logic_bench, logic_reset | 0 | not built | | RTL | |
-| flow_route, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | not built | | flow | |
+
+driver_skew is the one row not met. It stands in signoff/pending with its best figure after
+four recorded attempts (doc/failures.md, Driver mismatch over the skew budget): the drivers'
+own mismatch spreads their gate crossings over 31 to 34 ps at the slow corner, and twice the
+width, which brought that to 21.7 ps, moved the unary cell's current at the rising CLK edge
+past its step row at the fast corner. The spectrum shows no trace of it: every corner and
+sample reads 67.7 dBc, with the largest spur where ideal 8-bit codes put it.
 
 Other figures of the same run: INL before trim at tt is 0.286 LSB (seed 1) and 0.319 LSB
-(seed 2). The gates of U8 cross at 41 mV at the slow corner (67 mV at tt, 115 mV at fast),
-and its cascode keeps 86 mV above Vdsat during the full-scale steps there. 19 ns after the 0
-to 255 step IOUTP is within 0.008 LSB of its final value at every corner. The least margin
-of a bias device is 45.9 mV (the copy unit, slow), and the reference cascode keeps 79.5 mV at
-the fast corner. The datapath logic draws 0.017 mW of the 0.902 mW. Every linearity run's
-swept cell currents matched their test-mode readings within 0.20 % of a unit, and its trim
-readings within 0.00002 %. The run folders are under build/signoff/bectrim/spec/ after `make
-test`. The mismatch spread over ten dies, the trim's reach and the crossed corners are in the
-datasheet (Mismatch, Crossed corners).
+(seed 2). The gates of U8 cross at 42 mV at the slow corner (68 mV at tt, 115 mV at fast),
+and its cascode keeps 86 mV above Vdsat during the full-scale steps there. The power divides
+into 0.893 mW from VDDA, 0.020 mW for the datapath and 0.0016 mW for the idle scan
+controller. The model's output capacitance fits at 2.25 pF and its loads at 366 to 439 ohm
+over the corners. Every linearity and model run's swept cell currents matched their
+test-mode readings within 0.20 % of a unit. The planted faults were all caught:
+short_shift_resistor by bias_headroom (-52.5 mV), late_unary_cell by sfdr (@@FAULTSFDR@@),
+early_thermometer by logic_bench (4,619 failures), and swapped_select_lines by the unary
+cell's LVS.
 
-The fast transfer curves agree with the direct .dc sweep of the codes within 0.00001 LSB at
-every code at the slow corner, seed 1, on this netlist (`make linearity-direct CORNER=slow`,
-then benches/compare_curves.py on that run and the slow runs of `make mismatch`, which trimmed
-the same selection). Seed 2 of the direct sweep hit its then 20-minute time-out on a loaded
-machine and was not compared.
-
-Rows not met or not built stand in signoff/pending, which CI prints.
+The fast transfer curves agree with one .dc sweep of the codes within 0.00002 LSB at every
+code at the slow corner, seeds 1 and 2 (`make linearity-direct CORNER=slow` on commit
+30a6c36 against the slow runs of `make mismatch` on commit 189e8b9, both with the drivers at
+twice their final width).
+The static decks hold every driver still, and this run's curves at tt and slow match those
+of `make mismatch` within 0.000005 LSB at every code. The mismatch spread over ten dies, the
+trim's reach, the yield, the output noise and the crossed corners are in the datasheet.
 
 ## Use
 
@@ -99,7 +111,7 @@ linearity, disturbance or model).
 | `make yield` | 1,000 model dies trimmed at -40, 27 and 105 C (build/yield/) |
 | `make noise` | output noise at mid-scale from .noise at tt, slow and fast, an estimate |
 | `make picture` | doc/unary_cell.png from that GDS |
-| `make mismatch` | linearity, testmode and disturbance on ten dies at tt and slow, and their spread (about 40 minutes on 5 cores) |
+| `make mismatch` | linearity, testmode and disturbance on ten dies at tt and slow, and their spread (27 minutes on 8 cores) |
 | `make linearity-direct CORNER=slow` | the transfer curves as one .dc sweep of the codes, for comparison |
 | `make linearity-compare CORNER=slow` | the fast curves against those of `make linearity-direct` |
 | `make tolerance` | testmode and linearity at the slow corner at reltol 1e-7 (finding 8 of the design review) |
@@ -109,14 +121,18 @@ linearity, disturbance or model).
 the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on
 the pending list, so bectrim is not signed off while signoff/pending holds a row.
 
-`.ci/run` on a clean clone on 8 cores, with two other single-thread simulations running
-beside it the whole time, passed in 35 min 13 s of wall time and 160 CPU-minutes (user and
-system time of every process it started). The bectrim configuration took 33 min 44 s of it,
-its faults 63 s, and the unary cell's DRC, LVS, extraction, step bench and fault about 30 s.
-The aim of 30 minutes was missed by about 5 minutes. The longest runs were function at the
-slow corner (22.8 min), power (18.3 min, which starts last), settling at slow (15.2 min) and
-linearity at tt (11.4 min), each now with a time-out three times that. A 2-core machine
-would need at least 80 minutes for the same CPU time.
+`.ci/run` on a clean clone of commit 30f13bc on 8 cores, with an empty HOME and two other
+single-thread simulations running beside it the whole time (a third for its first 26
+minutes), took 50 min 59 s of wall time and 226 CPU-minutes. The bectrim configuration's
+rows took 30 min 55 s and its faults 19 min 53 s; the unary cell's configuration ran beside
+them. The aim of 30 minutes was missed by 21 minutes. Two things make the excess. The model
+bench takes 5 to 10 minutes a run, since it reads the tester's 170 readings twice, against an
+aim of 2 minutes. The fault late_unary_cell reruns it at three corners and two samples on
+the two cores that signoff gives a fault, three rounds in a row. That run failed on the fault
+itself, which was then resized (doc/failures.md, Model fault sized for the drivers of the
+day). @@FINALRUN@@ The longest runs of the busy run were function at the slow corner (20.2
+min), power (14.3 min), settling at slow (12.4 min), linearity at tt (10.5 min) and the model
+at slow (9.9 min), each with a time-out at least three times that.
 
 ## Blocks
 

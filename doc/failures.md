@@ -147,11 +147,13 @@ moved the cell's current by about 0.8 uA, more than half of one of its units, fo
 ns, ten nanoseconds after the step had settled. The drivers went back to their first widths
 (step 0.61 ns at fast), and driver_skew stays unmet at 33.7 ps at the slow corner, seed 2.
 
-## Model fault too weak with wider drivers
+## Model fault sized for the drivers of the day
 Planted as 0.25 pF on U8's gate wires, the late cell switched only 0.5 ns late with the
-drivers at twice the width, about 60 dBc, which passes the row. The fault writes 0.5 pF. With
-the drivers back at their first widths U8 is 2.3 to 2.4 ns late and the model reads 49.1 dBc
-at tt.
+drivers at twice the width, about 60 dBc, which passes the row, so the fault went to 0.5 pF.
+With the drivers back at their first widths, 0.5 pF made U8 2.4 ns late at tt and more than
+3.8 ns late at the slow corner, where the model bench found no switching instant inside its
+window and stopped. A busy CI run then failed the fault: a bench that cannot measure is no
+catch. The fault is back at 0.25 pF.
 
 ## Scan power deck too long
 The scan controller idle on the cell SPICE (about 10,000 transistors) first took 10 min 19 s
