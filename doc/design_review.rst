@@ -109,7 +109,8 @@ and cases 11 to 17 from a review of the first cut with short runs and its wavefo
        least 16 points an update, each averaged over its interval, with spurs searched up
        to 25 MHz.
      - ``model`` at every corner, seeds 1 and 2. The planted fault ``late_unary_cell``
-       (case 16) makes U8 switch about 2.4 ns late and fails ``sfdr`` (@@FAULTSFDR@@).
+       (case 16) makes U8 switch 0.9 to 1.9 ns late and fails ``sfdr`` at every corner and
+       seed (50.8 to 55.5 dBc).
    * - 11
      - vbc came from a 0.5/1.2 um diode unlike the 1/0.3 um array cascode, so the unit's Vsd
        was the difference of two unlike Vsg. The array cascode of U8 fell to -14.4 mV over

@@ -74,7 +74,7 @@ into 0.893 mW from VDDA, 0.020 mW for the datapath and 0.0016 mW for the idle sc
 controller. The model's output capacitance fits at 2.25 pF and its loads at 366 to 439 ohm
 over the corners. Every linearity and model run's swept cell currents matched their
 test-mode readings within 0.20 % of a unit. The planted faults were all caught:
-short_shift_resistor by bias_headroom (-52.5 mV), late_unary_cell by sfdr (@@FAULTSFDR@@),
+short_shift_resistor by bias_headroom (-52.5 mV), late_unary_cell by sfdr (50.8 to 55.5 dBc over the six runs of commit 74da593),
 early_thermometer by logic_bench (4,619 failures), and swapped_select_lines by the unary
 cell's LVS.
 
@@ -130,7 +130,11 @@ bench takes 5 to 10 minutes a run, since it reads the tester's 170 readings twic
 aim of 2 minutes. The fault late_unary_cell reruns it at three corners and two samples on
 the two cores that signoff gives a fault, three rounds in a row. That run failed on the fault
 itself, which was then resized (doc/failures.md, Model fault sized for the drivers of the
-day). @@FINALRUN@@ The longest runs of the busy run were function at the slow corner (20.2
+day). Commit 74da593, with the fault at 0.25 pF and the figures above unchanged, then passed
+`.ci/run` on a clean clone with an empty HOME in 47 min 58 s and 215 CPU-minutes (SIGNOFF
+OPEN bectrim with driver_skew pending, SIGNOFF PASS unary_cell, every fault caught). Six
+single-thread simulations of the fault's own check ran beside its first 13 minutes and none
+after, so that run was not timed under two busy threads. The longest runs of the busy run were function at the slow corner (20.2
 min), power (14.3 min), settling at slow (12.4 min), linearity at tt (10.5 min) and the model
 at slow (9.9 min), each with a time-out at least three times that.
 
