@@ -56,9 +56,18 @@ def worst(paths, corner, kind=None):
 
 
 def unconstrained(text):
-    """Count of endpoints that check_setup found without a constraint; none is printed as nothing."""
-    match = re.search(r"There (?:are|is) (\d+) unconstrained endpoints?", text)
-    return int(match.group(1)) if match else 0
+    """Count of unconstrained endpoints from slack.tcl's own line, which must stand once; where check_setup also
+    printed its sentence, the two must agree."""
+    counts = re.findall(r"(?m)^unconstrained endpoint count = (\S+)\s*$", text)
+    if len(counts) != 1:
+        raise ReportError(f"the unconstrained endpoint count is printed {len(counts)} times")
+    if not counts[0].isdigit():
+        raise ReportError(f"unconstrained endpoint count {counts[0]!r}")
+    count = int(counts[0])
+    sentence = re.search(r"There (?:are|is) (\d+) unconstrained endpoints?", text)
+    if sentence and int(sentence.group(1)) != count:
+        raise ReportError(f"check_setup finds {sentence.group(1)} unconstrained endpoints, slack.tcl {count}")
+    return count
 
 
 def metric(metrics, key):

@@ -12,6 +12,21 @@ set_propagated_clock [all_clocks]
 puts "unconstrained endpoints"
 check_setup -verbose -unconstrained_endpoints -multiple_clock -no_clock -loops -generated_clocks
 
+# Our own count, since check_setup prints nothing when it finds none. The clock tree's dummy loads end in
+# outputs that drive nothing; they are no endpoints of the design.
+set unconstrained 0
+foreach pin [sta::endpoints] {
+    if {![$pin is_top_level_port] && [get_property $pin direction] eq "output"} {
+        continue
+    }
+    set ends [find_timing_paths -to $pin -path_delay max -unconstrained]
+    if {[llength $ends] == 0 || [[lindex $ends 0] is_unconstrained]} {
+        incr unconstrained
+        puts "unconstrained: [get_full_name $pin]"
+    }
+}
+puts "unconstrained endpoint count = $unconstrained"
+
 foreach corner {slow fast} {
     foreach type {max min} {
         puts "worst $type paths at $corner"

@@ -16,7 +16,7 @@ module logic_tb;
     localparam real TOLERANCE = 0.01;
 
     logic                   clk = 1'b0;
-    logic                   rst_n;
+    logic                   rst_n = 1'b1;
     logic [7:0]             d = 'x;
     logic                   scan_en = 1'b0;
     logic                   scan_in = 1'b0;
@@ -241,9 +241,12 @@ module logic_tb;
         output_known = 1'b1;
     endtask
 
-    // every register is unknown until RST_N falls
+    // Every register is unknown until RST_N falls. It falls a quarter period after the first rising edge, so
+    // that it does not race the registers' own start at time zero.
     task automatic reset_test();
         logic [WIDTH-1:0] out;
+        @(posedge clk);
+        #(PERIOD / 4);
         rst_n = 1'b0;
         repeat (3) @(negedge clk);
         reset_unknowns += unknowns();

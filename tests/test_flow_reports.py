@@ -31,8 +31,9 @@ Fanout      Cap     Slew    Delay     Time   Description
 """
 
 
-def report(*paths):
-    return "unconstrained endpoints\nworst max paths at slow\n" + "".join(paths)
+def report(*paths, unconstrained_count="0"):
+    return (f"unconstrained endpoints\nunconstrained endpoint count = {unconstrained_count}\n"
+            "worst max paths at slow\n" + "".join(paths))
 
 
 def every_corner(slow_setup=5.0, slow_hold=0.2, fast_setup=6.0, fast_hold=0.1):
@@ -125,7 +126,28 @@ def test_verdict_against_sign_fails():
 
 
 def test_unconstrained_endpoints_fail(tmp_path):
-    text = every_corner() + "Warning: There are 19 unconstrained endpoints.\n"
+    text = every_corner().replace("count = 0", "count = 19")
     assert unconstrained(text) == 19
     with pytest.raises(ReportError, match="unconstrained"):
         figures(*write(tmp_path, text))
+
+
+def test_unconstrained_count_required(tmp_path):
+    # check_setup's sentence alone, or none at all, is no count
+    text = every_corner().replace("unconstrained endpoint count = 0\n", "")
+    for missing in (text, text + "Warning: There are 19 unconstrained endpoints.\n"):
+        with pytest.raises(ReportError, match="printed 0 times"):
+            figures(*write(tmp_path, missing))
+
+
+def test_unconstrained_count_garbled(tmp_path):
+    for count in ("", "-1", "1.5", "none"):
+        with pytest.raises(ReportError, match="unconstrained endpoint count"):
+            unconstrained(every_corner().replace("count = 0", f"count = {count}"))
+    with pytest.raises(ReportError, match="printed 2 times"):
+        unconstrained(every_corner() + "unconstrained endpoint count = 0\n")
+
+
+def test_unconstrained_counts_disagree():
+    with pytest.raises(ReportError, match="check_setup finds 3"):
+        unconstrained(every_corner() + "Warning: There are 3 unconstrained endpoints.\n")
