@@ -1,4 +1,3 @@
-import math
 import os
 import shutil
 import subprocess
@@ -8,6 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from disturbance_figures import rejection_db  # noqa: E402
 from tester import best_subset  # noqa: E402
 
 SPARES = 8
@@ -16,6 +16,7 @@ WEIGHT = 16
 TRIM_VOLTS = 1.2
 TRIM_TEMP = 27
 CELLS = ("a", "b")
+STOP_HZ = 100e6
 folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
 vdd = float(os.environ["SIGNOFF_VDD"])
 temp = float(os.environ["SIGNOFF_TEMP"])
@@ -109,16 +110,13 @@ for name in CELLS:
     estimates.append(current)
     selections.append(tuple(int(unit in units) for unit in range(SPARES)))
 
-analysis = ["ac dec 20 1k 100meg", "wrdata response.txt i(vsense_a) i(vsense_b)"]
+analysis = [f"ac dec 20 1k {STOP_HZ:g}", "wrdata response.txt i(vsense_a) i(vsense_b)"]
 work = run(deck(selections, vdd, False, analysis), "response")
 rows = table(work / "response.txt", 6)
-least = math.inf
-for frequency, a_real, a_imag, _, b_real, b_imag in rows:
-    a = complex(a_real, a_imag)
-    b = complex(b_real, b_imag)
-    difference = abs(a - b)
-    ratio = min(abs(a), abs(b)) / difference if difference > 0 else math.inf
-    least = min(least, ratio)
-print(f"rejection_db = {20 * math.log10(least):.3f}")
+try:
+    rejection = rejection_db(rows, STOP_HZ)
+except ValueError as error:
+    sys.exit(f"{work / 'response.txt'}: {error}")
+print(f"rejection_db = {rejection:.3f}")
 print(f"untrimmed_mismatch_lsb = {abs(readings['a'][0] - readings['b'][0]) / mean_unit:.5f}")
 print(f"trimmed_mismatch_lsb = {abs(estimates[0] - estimates[1]) / mean_unit:.5f}")

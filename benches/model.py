@@ -2,15 +2,14 @@ import math
 import os
 import subprocess
 import sys
-from itertools import combinations
 
 import numpy
 
 from linearity import SWEEP, TRIM_TEMP, TRIM_VOLTS, cell_sweeps, readings_at, trim_die
+from model_figures import driver_edges, slope, spread, unit_currents
 from spectrum import inl_agreement, read_waveform, sfdr_dbc, spurs
 from static_deck import ROOT, deck, start, state
-from tester import CELLS, unit_readings
-from tester.plan import base_name, direct, subset_name
+from tester import CELLS
 from transfer import transfer_curve
 
 vdd = float(os.environ["SIGNOFF_VDD"])
@@ -102,94 +101,6 @@ def read_edges(path, names):
     return {name: table[:, index] for index, name in enumerate(["time"] + names)}
 
 
-def crossing(time, values, level, start, stop, rising):
-    """First time in start..stop where values cross level in the given direction, interpolated."""
-    for index in numpy.nonzero((time >= start) & (time <= stop))[0][:-1]:
-        a, b = values[index] - level, values[index + 1] - level
-        if (a < 0 <= b) if rising else (a > 0 >= b):
-            return float(time[index] + (time[index + 1] - time[index]) * a / (a - b))
-    sys.exit(f"no {'rising' if rising else 'falling'} crossing of {level:g} between {start:g} and {stop:g} s")
-
-
-def value_at(time, values, at):
-    return float(numpy.interp(at, time, values))
-
-
-def edge_charge(time, current, instant, start, stop):
-    """Charge that a cell's current carries beyond a clean step at its switching instant, over start..stop."""
-    before, after = value_at(time, current, start), value_at(time, current, stop)
-    grid = numpy.linspace(start, stop, 20001)
-    step = numpy.where(grid < instant, before, after)
-    return float(numpy.trapezoid(numpy.interp(grid, time, current) - step, grid))
-
-
-def driver_edges(waves):
-    """Switching instants, delays and edge charges of every cell at both full-scale edges."""
-    time = waves["time"]
-    clock_high = float(numpy.max(waves["clock"]))
-    edges = []
-    for index, nominal in enumerate(EDGES):
-        clock = crossing(time, waves["clock"], clock_high / 2, nominal - 0.1e-9, nominal + 0.5e-9, False)
-        start, stop = clock + WINDOW[0], clock + WINDOW[1]
-        to_p = index == 0
-        cells = []
-        for cell in CELLS:
-            name = cell.name.lower()
-            gp, gn = waves[f"gp_{name}"], waves[f"gn_{name}"]
-            gates = crossing(time, gp - gn, 0.0, clock, stop, not to_p)
-            p, n = waves[f"p_{name}"], waves[f"n_{name}"]
-            middles = []
-            for current in (p, n):
-                before, after = value_at(time, current, start), value_at(time, current, stop)
-                middles.append(crossing(time, current, (before + after) / 2, clock, stop, after > before))
-            instant = sum(middles) / 2
-            cells.append({"gates": gates - clock, "instant": instant - clock,
-                          "charge_p": edge_charge(time, p, instant, start, stop),
-                          "charge_n": edge_charge(time, n, instant, start, stop)})
-        total = sum(waves[f"p_{cell.name.lower()}"] for cell in CELLS)
-        swing = value_at(time, waves["ioutp"], stop) - value_at(time, waves["ioutp"], start)
-        grid = numpy.linspace(start, stop, 20001)
-        stored = float(numpy.trapezoid(numpy.interp(grid, time, total - waves["load_p"]), grid))
-        # the edge's dip below IOUTP's level before it, in the first nanosecond
-        span = (time >= clock) & (time <= clock + 1e-9)
-        level = value_at(time, waves["ioutp"], clock)
-        dip = level - float(numpy.min(waves["ioutp"][span])) if to_p else 0.0
-        edges.append({"cells": cells, "capacitance": stored / swing, "dip": dip})
-    return edges
-
-
-def unit_currents(readings):
-    """Each selectable unit's current and each cell's fixed group sum at reference conditions, from one pass of the
-    tester's readings; a unit reading falls short of its unit, so each binary group's base reading is shared out."""
-    units = [0.0] * 150
-    fixed = [0.0] * len(CELLS)
-    toggled = unit_readings(readings)
-    for index, cell in enumerate(CELLS):
-        bits = list(cell.bits)
-        if direct(cell):
-            subsets = list(combinations(range(cell.spares), cell.enabled))
-            matrix = numpy.array([[1.0 if unit in subset else 0.0 for unit in range(cell.spares)]
-                                  for subset in subsets])
-            values = numpy.array([readings[subset_name(cell, subset)] for subset in subsets])
-            solved = numpy.linalg.lstsq(matrix, values, rcond=None)[0]
-            for unit, bit in enumerate(bits):
-                units[bit] = float(solved[unit])
-            continue
-        spare = [toggled[f"{cell.name}:{unit}"] for unit in range(cell.spares)]
-        base = readings[base_name(cell)]
-        short = base - sum(spare[unit] for unit in cell.default_units)
-        for unit, bit in enumerate(bits):
-            units[bit] = spare[unit] + (short / cell.enabled if cell.binary else 0.0)
-        if not cell.binary:
-            fixed[index] = short
-    return units, fixed
-
-
-def slope(volts, values):
-    chosen = [(v, value) for v, value in zip(volts, values) if v <= FIT_VOLTS + 1e-9]
-    return float(numpy.polyfit([v for v, _ in chosen], [value for _, value in chosen], 1)[0])
-
-
 def run_model(parameters, selection, codes, name):
     """The model's averaged outputs over every update after the first WARM of codes: differential and IOUTP."""
     folder_path = os.path.join(folder, "model")
@@ -236,10 +147,13 @@ units, fixed = unit_currents(corner_readings)
 # cell sweeps of the trimmed die at the run's conditions
 to_p, to_n, load = cell_sweeps(trim_readings, result, {"trimmed": (selection, temp)}, vdd)["trimmed"]
 transistors = transfer_curve(SWEEP, to_p, to_n, load)
-conductance = [-slope(SWEEP, cell) for cell in to_p]
-resistance = 1 / slope(SWEEP, load)
+conductance = [-slope(SWEEP, cell, FIT_VOLTS) for cell in to_p]
+resistance = 1 / slope(SWEEP, load, FIT_VOLTS)
 
-edges = driver_edges(run_edges(selection))
+try:
+    edges = driver_edges(run_edges(selection), EDGES, WINDOW)
+except ValueError as error:
+    sys.exit(f"the edge transient: {error}")
 rise, fall = edges[0]["cells"], edges[1]["cells"]
 capacitance = sum(edge["capacitance"] for edge in edges) / 2
 
@@ -277,9 +191,6 @@ differential = run_model(parameters, selection, sine[-WARM:] + sine, "sine")[0]
 sfdr, spur_bin = sfdr_dbc(differential, CYCLES, LAST_BIN)
 largest = spurs(differential, CYCLES, LAST_BIN, 4)
 
-skews = [max(cell["gates"] for cell in edge["cells"]) - min(cell["gates"] for cell in edge["cells"]) for edge in edges]
-current_skews = [max(cell["instant"] for cell in edge["cells"]) - min(cell["instant"] for cell in edge["cells"])
-                 for edge in edges]
 mean_unit = corner_readings["full"] / 255
 
 print(f"sfdr_dbc = {sfdr:.3f}")
@@ -288,8 +199,8 @@ print("spurs: " + ", ".join(f"{index / (UPDATES * PERIOD) / 1e6:.3f} MHz {level:
 print(f"inl_agreement_lsb = {agreement:.5f}")
 print(f"inl_agreement_code = {agreement_code}")
 print("skew_ps is the spread of the drivers' gate crossings (gp = gn) after the falling CLK edge, worst edge")
-print(f"skew_ps = {max(skews) * 1e12:.3f}")
-print(f"current_skew_ps = {max(current_skews) * 1e12:.3f}")
+print(f"skew_ps = {spread(edges, 'gates') * 1e12:.3f}")
+print(f"current_skew_ps = {spread(edges, 'instant') * 1e12:.3f}")
 print(f"delay_ps = {sum(cell['instant'] for cell in rise + fall) / len(rise + fall) * 1e12:.2f}")
 print(f"edge_charge_fc = {sum(charge_on) * 1e15:.3f}")
 print(f"edge_dip_mv = {edges[0]['dip'] * 1e3:.3f}")

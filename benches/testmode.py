@@ -1,7 +1,9 @@
 import os
 
 from static_deck import CELLS, simulate, state
+from tester import read_error
 from tester.plan import default_selection
+from testmode_figures import spare_readings
 
 vdd = float(os.environ["SIGNOFF_VDD"])
 temp = float(os.environ["SIGNOFF_TEMP"])
@@ -33,16 +35,8 @@ currents = {name: by_temp[temp] for name, by_temp in currents.items()}
 full = currents["normal"][0][0]
 mean_unit = full / 255
 
-worst = 0.0
-index = 0
-for cell in CELLS:
-    cell_base = currents["test"][index][1]
-    for unit in range(cell.spares):
-        index += 1
-        reading = currents["test"][index][1] - cell_base
-        contribution = currents["normal"][1 + spares.index((cell, unit))][0] - full
-        worst = max(worst, abs(reading - contribution) / mean_unit * 100)
-    index += 1
+readings, contributions = spare_readings([row[1] for row in currents["test"]], [row[0] for row in currents["normal"]])
+worst = read_error(readings, contributions, mean_unit).worst_pct
 
 print(f"read_error_pct = {worst:.5f}")
 print(f"mean_unit_ua = {mean_unit * 1e6:.5f}")
