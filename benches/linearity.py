@@ -3,7 +3,7 @@ import sys
 
 from static_deck import code_order, simulate, state
 from tester import CELLS, default_selection, endpoint_inl, inl_drift, reading_plan, trim, trim_reach, worst_inl
-from tester.plan import base_name, direct as read_directly, subset_name
+from tester.plan import ALL_CELLS, base_name, direct as read_directly, subset_name
 from transfer import reading_error, transfer_curve
 
 # the tester trims every die at 27 C and 1.2 V, whatever the corner's supply and temperature
@@ -24,17 +24,37 @@ NO_CELL = 19
 # another die (another instance order) misses by about 10% of a unit
 GUARD_UNITS = 0.01
 
-def readings_at(supply, temp, title, name="readings"):
-    """The tester's 170 test-mode readings by name, at one supply and temperature."""
+def readings_at(conditions):
+    """The tester's 170 test-mode readings by name at each (supply, temp) of conditions, all in one run; two at
+    different temperatures are two passes of one sweep, the second starting where the first ends."""
     plan = reading_plan()
-    readings = [state(supply, selection=reading.selection, address=reading.address) for reading in plan]
-    measured = simulate({name: (readings, supply, (temp,), title)})[name]
-    return {reading.name: current[1] for reading, current in zip(plan, measured[temp])}
+    # Every cell onto IOUT_TEST at once is a step that Newton takes far better from the last cell's reading than
+    # from the first reading to the next, so the deck measures it last.
+    order = sorted(plan, key=lambda reading: reading.address == ALL_CELLS)
+
+    def points(supply):
+        return [state(supply, selection=reading.selection, address=reading.address) for reading in order]
+
+    temps = tuple(temp for _, temp in conditions)
+    title = "bectrim readings at " + ", then at ".join(f"{supply:g} V and {temp:g} C" for supply, temp in conditions)
+    if len(set(temps)) == len(conditions) == 2:
+        measured = simulate({"readings": (points(1.0), tuple(supply for supply, _ in conditions), temps, title)})
+        passes = [measured["readings"][temp] for temp in temps]
+    else:
+        names = ["readings"] + [f"readings_{index + 1}" for index in range(1, len(conditions))]
+        measured = simulate({name: (points(supply), supply, (temp,), title)
+                             for name, (supply, temp) in zip(names, conditions)})
+        passes = [measured[name][temp] for name, (_, temp) in zip(names, conditions)]
+    result = []
+    for currents in passes:
+        by_name = {reading.name: current[1] for reading, current in zip(order, currents)}
+        result.append({reading.name: by_name[reading.name] for reading in plan})
+    return result
 
 
 def trim_die():
     """The readings at 27 C and 1.2 V and the tester's trim of them."""
-    trim_readings = readings_at(TRIM_VOLTS, TRIM_TEMP, "bectrim trim readings")
+    trim_readings = readings_at([(TRIM_VOLTS, TRIM_TEMP)])[0]
     return trim_readings, trim(trim_readings)
 
 
@@ -59,8 +79,10 @@ def cell_sweeps(trim_readings, result, wanted, vdd):
     for name, (selection, temp) in wanted.items():
         points = guard_points(selection, vdd)
         held = [(volts, opposite(volts, result.mean_unit_a)) for volts in SWEEP]
-        points += [state(vdd, 255, selection, output=output) for output in held]
+        # Steered away first, rising, then steered to IOUTP, falling: the drivers keep the code of the test-mode
+        # points and flip once, at one held voltage, where a flip of every driver costs the most iterations.
         points += [state(vdd, 0, selection, output=output) for output in held]
+        points += [state(vdd, 255, selection, output=output) for output in reversed(held)]
         decks[name] = (points, vdd, (temp,), f"bectrim cell currents against IOUTP, {name}, {temp} C")
     solved = simulate(decks)
     repeated = [row[1] for row in solved.pop("die")[TRIM_TEMP][1:]]
@@ -76,7 +98,7 @@ def cell_sweeps(trim_readings, result, wanted, vdd):
     for name, by_temp in solved.items():
         rows = by_temp[wanted[name][1]]
         tests = [row[1] - rows[0][1] for row in rows[1:1 + len(CELLS)]]
-        steered_p, steered_n = rows[1 + len(CELLS):1 + len(CELLS) + count], rows[1 + len(CELLS) + count:]
+        steered_n, steered_p = rows[1 + len(CELLS):1 + len(CELLS) + count], rows[1 + len(CELLS) + count:][::-1]
         for row in steered_p + steered_n:
             if abs(sum(row[3:]) - row[0]) > 1e-10:
                 sys.exit(f"{name}: the cells' IOUTP currents do not add up to the core's")

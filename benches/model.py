@@ -6,10 +6,10 @@ from itertools import combinations
 
 import numpy
 
-from linearity import SWEEP, TRIM_TEMP, TRIM_VOLTS, cell_sweeps, readings_at, trim_die
+from linearity import SWEEP, TRIM_TEMP, TRIM_VOLTS, cell_sweeps, readings_at
 from spectrum import inl_agreement, read_waveform, sfdr_dbc, spurs
 from static_deck import ROOT, deck, start, state
-from tester import CELLS, unit_readings
+from tester import CELLS, trim, unit_readings
 from tester.plan import base_name, direct, subset_name
 from transfer import transfer_curve
 
@@ -222,15 +222,15 @@ def compile_model():
         sys.exit("iverilog failed on the model:\n" + run.stdout + run.stderr)
 
 
-# selection from the tester's readings at 27 C and 1.2 V, as on a tester
-trim_readings, result = trim_die()
+# selection from the tester's readings at 27 C and 1.2 V, as on a tester, and the same readings at the run's supply
+# and temperature for the units, both in one run
+conditions = [(TRIM_VOLTS, TRIM_TEMP)]
+if (vdd, temp) != (TRIM_VOLTS, TRIM_TEMP):
+    conditions.append((vdd, temp))
+readings = readings_at(conditions)
+trim_readings, corner_readings = readings[0], readings[-1]
+result = trim(trim_readings)
 selection = result.selection
-
-# the same readings at the run's supply and temperature give the units
-if (vdd, temp) == (TRIM_VOLTS, TRIM_TEMP):
-    corner_readings = trim_readings
-else:
-    corner_readings = readings_at(vdd, temp, f"bectrim readings at {vdd:g} V and {temp:g} C", "corner_readings")
 units, fixed = unit_currents(corner_readings)
 
 # cell sweeps of the trimmed die at the run's conditions

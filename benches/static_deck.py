@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -20,6 +21,13 @@ TEST_VOLTS = 0.1
 # ngspice falls back to gmin stepping at nearly every code. A 3 Tohm shunt on every node (0.4 pA
 # at most, 2e-7 of a unit) took a 40-code sweep from 290 to 75 iterations a point.
 OPTIONS = f"reltol={os.environ.get('BECTRIM_RELTOL', '1e-6')} rshunt=3e12"
+# KLU takes a fifth off a static sweep. It breaks .noise and stops the edge deck's transient on a singular matrix
+# at the kit's noise nodes, so those keep Sparse.
+SOLVER = "klu"
+
+# PMOS gates driven straight by scan levels: each cell's paths to IOUT_TEST and DUMP, and its unit selects
+PATH = re.compile(r"(tstb|prkb)\d+$")
+SELECT = re.compile(r"(sel|selb)\d+$")
 
 
 def state(vdd, code=0, selection=None, address=None, output=None):
@@ -74,35 +82,68 @@ def code_order():
     return codes
 
 
-def sources(states):
-    """One source a core input; inputs that move from point to point follow v(index)."""
+def staged(points):
+    """The points with steps between them where cells change their paths, and where each point sits among them."""
+    steps, where = [points[0]], [0]
+    for old, new in zip(points, points[1:]):
+        moved = [net for net in new if new[net] != old[net]]
+        between = []
+        step = dict(old)
+        # Newton overshoots, and falls back to gmin stepping, where a cell drops one path as it takes another or
+        # moves units as it changes path: its units move first, then its new path closes while the old one is still
+        # closed (every switch is a PMOS, on while its gate is low), and only then does the old one open.
+        if any(PATH.match(net) for net in moved):
+            step.update({net: new[net] for net in moved if SELECT.match(net)})
+            between.append(dict(step))
+            step.update({net: min(old[net], new[net]) for net in moved if PATH.match(net)})
+            between.append(dict(step))
+        for step in between:
+            if step != steps[-1] and step != new:
+                steps.append(step)
+        where.append(len(steps))
+        steps.append(new)
+    return steps, where
+
+
+def sources(states, follow=False):
+    """One source a core input; inputs that move from point to point follow v(index), and with follow every level
+    is a fraction of VDDA."""
     lines = []
     for net in states[0]:
         values = [levels[net] for levels in states]
         if all(value == values[0] for value in values):
-            lines.append(f"v{net} {net} 0 {values[0]:g}")
+            if follow and values[0]:
+                lines.append(f"e{net} {net} 0 VDDA 0 {values[0]:g}")
+            else:
+                lines.append(f"v{net} {net} 0 {values[0]:g}")
             continue
         points = []
         for index, value in enumerate(values):
             if 0 < index < len(values) - 1 and values[index - 1] == value == values[index + 1]:
                 continue
             points += [f"{index - 0.3:g}", f"{value:g}", f"{index + 0.3:g}", f"{value:g}"]
-        lines.append(f"b{net} {net} 0 v = pwl(v(index), {', '.join(points)})")
+        level = f"pwl(v(index), {', '.join(points)})"
+        lines.append(f"b{net} {net} 0 v = {'v(VDDA) * ' if follow else ''}{level}")
     return lines
 
 
-def deck(states, vdd, temps, title):
-    """A static deck that sweeps the points of states at one or two temperatures, writing IOUTP and IOUT_TEST
-    currents; where states hold the outputs, also the load's IOUTP current and each cell's."""
-    shift(states, "deck")
-    states = [resolved(point) for point in states]
+def supply(vdd, temps):
+    """VDDA, or for passes a source that gives each pass its supply at that pass's temperature."""
+    if not isinstance(vdd, tuple):
+        return f"vdda VDDA 0 {vdd:g}"
+    (cold_temp, cold_volts), (hot_temp, hot_volts) = sorted(zip(temps, vdd))
+    return f"bvdda VDDA 0 v = temper < {(cold_temp + hot_temp) / 2:g} ? {cold_volts:g} : {hot_volts:g}"
+
+
+def netlist(states, vdd, temps, title):
+    """The static decks' top with one source a core input over the points of states, already resolved."""
     held = "held_p" in states[0]
     ports = [{"IOUTP": "core_p", "IOUTN": "core_n"}.get(port, port) for port in analog_ports()]
     lines = [title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
              f".include {ROOT / 'spice' / 'core.sp'}", f".include {ROOT / 'spice' / 'bectrim_analog.sp'}", ""]
-    lines += [f"vdda VDDA 0 {vdd:g}", "vssa VSSA 0 0", "iref IREF VSSA 20u", "rref IREF VSSA 100meg",
-              "vclk CLK 0 0", "vindex index 0 0", ""]
-    lines += sources(states)
+    lines += [supply(vdd, temps), "vssa VSSA 0 0", "iref IREF VSSA 20u", "rref IREF VSSA 100meg", "vclk CLK 0 0",
+              "vindex index 0 0", ""]
+    lines += sources(states, isinstance(vdd, tuple))
     lines.append("")
     lines.append("xanalog")
     for start in range(0, len(ports), 12):
@@ -114,19 +155,70 @@ def deck(states, vdd, temps, title):
     if held:
         # the load stays in the deck, after the core as in every deck of the run, so that it keeps its draws
         lines += ["vhold_p held_p IOUTP 0", "vhold_n held_n IOUTN 0", ""]
-    lines += [".control", "set num_threads=1", f"option {OPTIONS} temp={temps[0]:g}", "set wr_singlescale"]
-    if len(temps) == 1:
-        lines.append(f"dc vindex 0 {len(states) - 1} 1")
-    else:
-        # Temperature as the inner sweep: a code's second temperature starts from its first, and only the
-        # step to the next code flips a driver, so the cold curve costs a third of a sweep of its own.
-        first, second = temps
-        lines.append(f"dc TEMP {first:g} {second:g} {second - first:g} vindex 0 {len(states) - 1} 1")
-    columns = ["i(vsense_p)", "i(vtest)"]
+    return lines
+
+
+def columns(held):
+    names = ["i(vsense_p)", "i(vtest)"]
     if held:
-        columns += ["i(vload_p)"] + [f"i(v.xanalog.xcore.vsense_p_{cell.name.lower()})" for cell in CELLS]
-    lines += [f"wrdata points.txt {' '.join(columns)}", ".endc", ".end"]
+        names += ["i(vload_p)"] + [f"i(v.xanalog.xcore.vsense_p_{cell.name.lower()})" for cell in CELLS]
+    return names
+
+
+def sweep(first, last, vdd, temps):
+    if len(temps) == 1:
+        return f"dc vindex {first} {last} 1"
+    one, two = temps
+    if isinstance(vdd, tuple):
+        # passes: temperature as the outer sweep, each pass starting where the one before ended
+        return f"dc vindex {first} {last} 1 TEMP {one:g} {two:g} {two - one:g}"
+    # Temperature as the inner sweep: a code's second temperature starts from its first, and only the step to the
+    # next code flips a driver, so the cold curve costs a third of a sweep of its own.
+    return f"dc TEMP {one:g} {two:g} {two - one:g} vindex {first} {last} 1"
+
+
+def deck(states, vdd, temps, title):
+    """A static deck that sweeps the points of states at one or two temperatures, writing IOUTP and IOUT_TEST
+    currents; where states hold the outputs, also the load's IOUTP current and each cell's."""
+    shift(states, "deck")
+    states = [resolved(point) for point in states]
+    lines = netlist(states, vdd, temps, title)
+    lines += [".control", "set num_threads=1", f"option {OPTIONS} {SOLVER} temp={temps[0]:g}",
+              "set wr_singlescale", sweep(0, len(states) - 1, vdd, temps),
+              f"wrdata points.txt {' '.join(columns('held_p' in states[0]))}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def session(decks):
+    """One simulator run for decks of one make, each (states, vdd, temps, title) by name: one top and instance
+    order, read once, and a sweep of each deck's points in turn, each written to its own file. Returns the text and
+    each deck's rows of its file by point."""
+    names = list(decks)
+    points, rows, ranges = [], {}, {}
+    for name in names:
+        states = [resolved(point) for point in decks[name][0]]
+        steps, where = staged(states)
+        ranges[name] = (len(points), len(points) + len(steps) - 1)
+        rows[name] = where
+        points += steps
+    makes = {"held_p" in point for point in points}
+    if len(makes) != 1:
+        sys.exit(f"decks {', '.join(names)} do not all hold the outputs or all leave them to the load")
+    held = makes.pop()
+    passes = [name for name in names if isinstance(decks[name][1], tuple)]
+    if passes and len(names) > 1:
+        sys.exit(f"deck {passes[0]} takes its supply from the temperature and shares its run with no other deck")
+    title = "bectrim static decks: " + "; ".join(decks[name][3] for name in names)
+    lines = netlist(points, decks[names[0]][1], decks[names[0]][2], title)
+    lines += [".control", "set num_threads=1", "set wr_singlescale"]
+    for name in names:
+        _, vdd, temps, _ = decks[name]
+        lines += [f"* {name}: {decks[name][3]}", f"option {OPTIONS} {SOLVER} temp={temps[0]:g}"]
+        if not passes:
+            lines.append(f"alter vdda dc={vdd:g}")
+        lines += [sweep(*ranges[name], vdd, temps), f"wrdata {name}.txt {' '.join(columns(held))}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", rows
 
 
 def start(text, name):
@@ -144,8 +236,8 @@ def start(text, name):
     return folder, process
 
 
-def finish(folder, process, count, temps):
-    """The written currents, one tuple a point for each temperature; any ngspice failure is fatal."""
+def checked(folder, process):
+    """Waits for a run; any ngspice failure is fatal."""
     code = process.wait()
     log = (folder / "deck.log").read_text()
     if code != 0 or "Error" in log or "error:" in log:
@@ -153,33 +245,56 @@ def finish(folder, process, count, temps):
     # a failed operating point falls back to a transient one and would leave the latches undecided
     if "transient op" in log.lower():
         sys.exit(f"ngspice found no true operating point in {folder}")
-    path = folder / "points.txt"
+
+
+def read(path, where, vdd, temps):
+    """The written currents of the points at where, one tuple a point for each temperature."""
     if not path.exists():
         sys.exit(f"no output {path}")
     rows = [row.split() for row in path.read_text().splitlines() if row.strip()]
-    columns = len(rows[0]) if rows else 0
-    if len(rows) != count * len(temps) or columns < 3 or any(len(row) != columns for row in rows):
+    count = where[-1] + 1
+    width = len(rows[0]) if rows else 0
+    if len(rows) != count * len(temps) or width < 3 or any(len(row) != width for row in rows):
         sys.exit(f"{path}: {len(rows)} points, expected {count * len(temps)} of equal columns")
-    if len(temps) == 1:
-        return {temps[0]: [tuple(float(value) for value in row[1:]) for row in rows]}
     currents = {}
     for index, temp in enumerate(temps):
-        block = rows[index::len(temps)]
-        if any(abs(float(row[0]) - temp) > 1e-6 for row in block):
-            sys.exit(f"{path}: points out of temperature order")
-        currents[temp] = [tuple(float(value) for value in row[1:]) for row in block]
+        if isinstance(vdd, tuple):
+            block = rows[index * count:(index + 1) * count]
+            steps = [float(row[0]) for row in block]
+            if any(abs(b - a - 1) > 1e-6 for a, b in zip(steps, steps[1:])):
+                sys.exit(f"{path}: pass {index + 1} is not one point after another")
+        else:
+            block = rows[index::len(temps)]
+            if len(temps) > 1 and any(abs(float(row[0]) - temp) > 1e-6 for row in block):
+                sys.exit(f"{path}: points out of temperature order")
+        currents[temp] = [tuple(float(value) for value in block[point][1:]) for point in where]
     return currents
 
 
 def simulate(decks, together=False):
-    """Runs the named decks, each (states, vdd, temps, title), one after another or all at once, and returns their
-    currents by temperature."""
+    """Runs the named decks, each (states, vdd, temps, title), and returns their currents by temperature. Two
+    temperatures sweep each point at both, at one supply; with one supply a temperature, the deck is two passes,
+    one at each supply and temperature, its states made at a supply of 1 V. Decks of one make share one simulator
+    run, or with together each deck runs in its own process, all at once."""
     shift([point for arguments in decks.values() for point in arguments[0]], next(iter(decks)))
+    if together:
+        started = {}
+        for name, arguments in decks.items():
+            text, rows = session({name: arguments})
+            started[name] = (start(text, name), rows[name], arguments)
+        for (folder, process), _, _ in started.values():
+            checked(folder, process)
+        return {name: read(folder / f"{name}.txt", rows, arguments[1], arguments[2])
+                for name, ((folder, _), rows, arguments) in started.items()}
     # sign-off already spreads runs over the cores, so in CI a second process here only slows every run
-    if not together:
-        return {name: finish(*start(deck(*arguments), name), len(arguments[0]), arguments[2])
-                for name, arguments in decks.items()}
-    started = {name: (start(deck(*arguments), name), len(arguments[0]), arguments[2])
-               for name, arguments in decks.items()}
-    return {name: finish(folder, process, count, temps)
-            for name, ((folder, process), count, temps) in started.items()}
+    runs = {}
+    for name, arguments in decks.items():
+        key = name if isinstance(arguments[1], tuple) else "held_p" in arguments[0][0]
+        runs.setdefault(key, {})[name] = arguments
+    result = {}
+    for group in runs.values():
+        text, rows = session(group)
+        folder, process = start(text, "+".join(group))
+        checked(folder, process)
+        result |= {name: read(folder / f"{name}.txt", rows[name], *group[name][1:3]) for name in group}
+    return result
