@@ -87,19 +87,16 @@ def staged(points):
     steps, where = [points[0]], [0]
     for old, new in zip(points, points[1:]):
         moved = [net for net in new if new[net] != old[net]]
-        between = []
-        step = dict(old)
-        # Newton overshoots, and falls back to gmin stepping, where a cell drops one path as it takes another or
-        # moves units as it changes path: its units move first, then its new path closes while the old one is still
-        # closed (every switch is a PMOS, on while its gate is low), and only then does the old one open.
+        # Newton, with no limiting on the kit's OSDI devices, overshoots and falls back to gmin stepping where a
+        # cell's path gates step from rail to rail, the more so as its units move too: the units move first, and
+        # the path gates go half way before they go all the way. This took a third off the readings' iterations.
         if any(PATH.match(net) for net in moved):
+            step = dict(old)
             step.update({net: new[net] for net in moved if SELECT.match(net)})
-            between.append(dict(step))
-            step.update({net: min(old[net], new[net]) for net in moved if PATH.match(net)})
-            between.append(dict(step))
-        for step in between:
-            if step != steps[-1] and step != new:
-                steps.append(step)
+            if step != old:
+                steps.append(dict(step))
+            step.update({net: (old[net] + new[net]) / 2 for net in moved if PATH.match(net)})
+            steps.append(step)
         where.append(len(steps))
         steps.append(new)
     return steps, where

@@ -29,13 +29,12 @@ def test_points_keep_their_order_and_places():
     assert where[0] == 0 and where[-1] == len(steps) - 1
 
 
-def test_new_path_closes_before_the_old_one_opens():
+def test_path_gates_go_half_way_first():
     old, new = point(0, (1,)), point(1, (0,))
     steps, where = staged([old, new])
     assert where == [0, 2]
     middle = steps[1]
-    # both cells hold both paths closed between the two points
-    assert all(middle[f"{line}{cell}"] == 0.0 for line in ("tstb", "prkb") for cell in range(2))
+    assert all(middle[f"{line}{cell}"] == HIGH / 2 for line in ("tstb", "prkb") for cell in range(2))
     assert middle["tm"] == old["tm"]
 
 
@@ -46,7 +45,7 @@ def test_units_move_before_the_path():
     units = steps[1]
     assert (units["sel0"], units["sel1"]) == (new["sel0"], new["sel1"])
     assert (units["tstb0"], units["tstb1"]) == (old["tstb0"], old["tstb1"])
-    assert steps[2]["tstb1"] == 0.0 and steps[2]["tstb0"] == 0.0
+    assert (steps[2]["sel0"], steps[2]["tstb0"], steps[2]["tstb1"]) == (new["sel0"], HIGH / 2, HIGH / 2)
 
 
 def test_steps_that_keep_the_paths_are_left_alone():
