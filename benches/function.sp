@@ -16,25 +16,27 @@ rref IREF VSSA 100meg
 cref IREF VSSA 2p   $ pad and wiring of the reference pin
 
 * clock, reset and code through 50 ohm with 0.2 ns edges
+* Reset and each code change with a falling clock edge, 10 ns ahead of the rising edge that registers
+* them, so that their ramps fall in the time steps that the clock edge takes anyway.
 vclock clock_source 0 pulse(0 {vddd} 0 0.2n 0.2n 9.8n 20n)
 rclock clock_source CLK 50
-vreset reset_source 0 pwl(0 0 15n 0 15.2n {vddd})
+vreset reset_source 0 pwl(0 0 10n 0 10.2n {vddd})
 rreset reset_source RST_N 50
-vcode0 code_source0 0 pwl(0 0 52n 0 52.2n {vddd} 72n {vddd} 72.2n 0 92n 0 92.2n {vddd} 112n {vddd} 112.2n 0 132n 0 132.2n {vddd} 152n {vddd} 152.2n 0 172n 0 172.2n {vddd} 192n {vddd} 192.2n 0 212n 0 212.2n {vddd} 232n {vddd} 232.2n 0 252n 0 252.2n {vddd} 272n {vddd} 272.2n 0 292n 0 292.2n {vddd} 312n {vddd} 312.2n 0 332n 0 332.2n {vddd} 352n {vddd} 352.2n 0 392n 0 392.2n {vddd} 412n {vddd} 412.2n 0)
+vcode0 code_source0 0 pwl(0 0 10n 0 10.2n {vddd} 30n {vddd} 30.2n 0 50n 0 50.2n {vddd} 70n {vddd} 70.2n 0 90n 0 90.2n {vddd} 110n {vddd} 110.2n 0 130n 0 130.2n {vddd} 150n {vddd} 150.2n 0 170n 0 170.2n {vddd} 190n {vddd} 190.2n 0 210n 0 210.2n {vddd} 230n {vddd} 230.2n 0 250n 0 250.2n {vddd} 270n {vddd} 270.2n 0 290n 0 290.2n {vddd} 310n {vddd} 310.2n 0 350n 0 350.2n {vddd} 370n {vddd} 370.2n 0)
 rcode0 code_source0 D0 50
-vcode1 code_source1 0 pwl(0 0 52n 0 52.2n {vddd} 72n {vddd} 72.2n 0 112n 0 112.2n {vddd} 152n {vddd} 152.2n 0 172n 0 172.2n {vddd} 192n {vddd} 192.2n 0 212n 0 212.2n {vddd} 232n {vddd} 232.2n 0 252n 0 252.2n {vddd} 272n {vddd} 272.2n 0 292n 0 292.2n {vddd} 312n {vddd} 312.2n 0 332n 0 332.2n {vddd} 352n {vddd} 352.2n 0 372n 0 372.2n {vddd} 412n {vddd} 412.2n 0)
+vcode1 code_source1 0 pwl(0 0 10n 0 10.2n {vddd} 30n {vddd} 30.2n 0 70n 0 70.2n {vddd} 110n {vddd} 110.2n 0 130n 0 130.2n {vddd} 150n {vddd} 150.2n 0 170n 0 170.2n {vddd} 190n {vddd} 190.2n 0 210n 0 210.2n {vddd} 230n {vddd} 230.2n 0 250n 0 250.2n {vddd} 270n {vddd} 270.2n 0 290n 0 290.2n {vddd} 310n {vddd} 310.2n 0 330n 0 330.2n {vddd} 370n {vddd} 370.2n 0)
 rcode1 code_source1 D1 50
-vcode2 code_source2 0 pwl(0 0 52n 0 52.2n {vddd} 72n {vddd} 72.2n 0 152n 0 152.2n {vddd} 192n {vddd} 192.2n 0 212n 0 212.2n {vddd} 232n {vddd} 232.2n 0 252n 0 252.2n {vddd} 272n {vddd} 272.2n 0 292n 0 292.2n {vddd} 312n {vddd} 312.2n 0 332n 0 332.2n {vddd} 352n {vddd} 352.2n 0 372n 0 372.2n {vddd} 412n {vddd} 412.2n 0)
+vcode2 code_source2 0 pwl(0 0 10n 0 10.2n {vddd} 30n {vddd} 30.2n 0 110n 0 110.2n {vddd} 150n {vddd} 150.2n 0 170n 0 170.2n {vddd} 190n {vddd} 190.2n 0 210n 0 210.2n {vddd} 230n {vddd} 230.2n 0 250n 0 250.2n {vddd} 270n {vddd} 270.2n 0 290n 0 290.2n {vddd} 310n {vddd} 310.2n 0 330n 0 330.2n {vddd} 370n {vddd} 370.2n 0)
 rcode2 code_source2 D2 50
-vcode3 code_source3 0 pwl(0 0 52n 0 52.2n {vddd} 72n {vddd} 72.2n 0 192n 0 192.2n {vddd} 232n {vddd} 232.2n 0 252n 0 252.2n {vddd} 272n {vddd} 272.2n 0 292n 0 292.2n {vddd} 312n {vddd} 312.2n 0 332n 0 332.2n {vddd} 352n {vddd} 352.2n 0 372n 0 372.2n {vddd} 412n {vddd} 412.2n 0)
+vcode3 code_source3 0 pwl(0 0 10n 0 10.2n {vddd} 30n {vddd} 30.2n 0 150n 0 150.2n {vddd} 190n {vddd} 190.2n 0 210n 0 210.2n {vddd} 230n {vddd} 230.2n 0 250n 0 250.2n {vddd} 270n {vddd} 270.2n 0 290n 0 290.2n {vddd} 310n {vddd} 310.2n 0 330n 0 330.2n {vddd} 370n {vddd} 370.2n 0)
 rcode3 code_source3 D3 50
-vcode4 code_source4 0 pwl(0 0 52n 0 52.2n {vddd} 72n {vddd} 72.2n 0 232n 0 232.2n {vddd} 272n {vddd} 272.2n 0 292n 0 292.2n {vddd} 312n {vddd} 312.2n 0 332n 0 332.2n {vddd} 352n {vddd} 352.2n 0 372n 0 372.2n {vddd} 412n {vddd} 412.2n 0)
+vcode4 code_source4 0 pwl(0 0 10n 0 10.2n {vddd} 30n {vddd} 30.2n 0 190n 0 190.2n {vddd} 230n {vddd} 230.2n 0 250n 0 250.2n {vddd} 270n {vddd} 270.2n 0 290n 0 290.2n {vddd} 310n {vddd} 310.2n 0 330n 0 330.2n {vddd} 370n {vddd} 370.2n 0)
 rcode4 code_source4 D4 50
-vcode5 code_source5 0 pwl(0 0 52n 0 52.2n {vddd} 72n {vddd} 72.2n 0 272n 0 272.2n {vddd} 312n {vddd} 312.2n 0 332n 0 332.2n {vddd} 352n {vddd} 352.2n 0 372n 0 372.2n {vddd} 412n {vddd} 412.2n 0)
+vcode5 code_source5 0 pwl(0 0 10n 0 10.2n {vddd} 30n {vddd} 30.2n 0 230n 0 230.2n {vddd} 270n {vddd} 270.2n 0 290n 0 290.2n {vddd} 310n {vddd} 310.2n 0 330n 0 330.2n {vddd} 370n {vddd} 370.2n 0)
 rcode5 code_source5 D5 50
-vcode6 code_source6 0 pwl(0 0 52n 0 52.2n {vddd} 72n {vddd} 72.2n 0 312n 0 312.2n {vddd} 352n {vddd} 352.2n 0 372n 0 372.2n {vddd} 412n {vddd} 412.2n 0)
+vcode6 code_source6 0 pwl(0 0 10n 0 10.2n {vddd} 30n {vddd} 30.2n 0 270n 0 270.2n {vddd} 310n {vddd} 310.2n 0 330n 0 330.2n {vddd} 370n {vddd} 370.2n 0)
 rcode6 code_source6 D6 50
-vcode7 code_source7 0 pwl(0 0 52n 0 52.2n {vddd} 72n {vddd} 72.2n 0 352n 0 352.2n {vddd} 412n {vddd} 412.2n 0)
+vcode7 code_source7 0 pwl(0 0 10n 0 10.2n {vddd} 30n {vddd} 30.2n 0 310n 0 310.2n {vddd} 370n {vddd} 370.2n 0)
 rcode7 code_source7 D7 50
 
 xbectrim
@@ -81,30 +83,31 @@ vdump DUMP VSSA 0
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
-save i(vsense_p) v(CLK)
-tran 0.1n 460n 0 0.5n
+* KLU needs pivrel 0.1 to find this netlist's operating point; at its default it finds none
+option method=gear reltol=1e-4 klu pivrel=0.1
+save i(vsense_p)
+tran 0.1n 410n 0 2n
 * each code is read 1 ns before the falling edge that ends its update
-meas tran current0 find i(vsense_p) at=69n
-meas tran current1 find i(vsense_p) at=89n
-meas tran current2 find i(vsense_p) at=109n
-meas tran current3 find i(vsense_p) at=129n
-meas tran current4 find i(vsense_p) at=149n
-meas tran current5 find i(vsense_p) at=169n
-meas tran current6 find i(vsense_p) at=189n
-meas tran current7 find i(vsense_p) at=209n
-meas tran current8 find i(vsense_p) at=229n
-meas tran current9 find i(vsense_p) at=249n
-meas tran current10 find i(vsense_p) at=269n
-meas tran current11 find i(vsense_p) at=289n
-meas tran current12 find i(vsense_p) at=309n
-meas tran current13 find i(vsense_p) at=329n
-meas tran current14 find i(vsense_p) at=349n
-meas tran current15 find i(vsense_p) at=369n
-meas tran current16 find i(vsense_p) at=389n
-meas tran current17 find i(vsense_p) at=409n
-meas tran current18 find i(vsense_p) at=429n
-meas tran current19 find i(vsense_p) at=449n
+meas tran current0 find i(vsense_p) at=29n
+meas tran current1 find i(vsense_p) at=49n
+meas tran current2 find i(vsense_p) at=69n
+meas tran current3 find i(vsense_p) at=89n
+meas tran current4 find i(vsense_p) at=109n
+meas tran current5 find i(vsense_p) at=129n
+meas tran current6 find i(vsense_p) at=149n
+meas tran current7 find i(vsense_p) at=169n
+meas tran current8 find i(vsense_p) at=189n
+meas tran current9 find i(vsense_p) at=209n
+meas tran current10 find i(vsense_p) at=229n
+meas tran current11 find i(vsense_p) at=249n
+meas tran current12 find i(vsense_p) at=269n
+meas tran current13 find i(vsense_p) at=289n
+meas tran current14 find i(vsense_p) at=309n
+meas tran current15 find i(vsense_p) at=329n
+meas tran current16 find i(vsense_p) at=349n
+meas tran current17 find i(vsense_p) at=369n
+meas tran current18 find i(vsense_p) at=389n
+meas tran current19 find i(vsense_p) at=409n
 let lsb = (current1 - current0) / 255
 let worst = 0
 let error = abs(current0 - current0 - 0 * lsb) / lsb

@@ -57,6 +57,9 @@ def simulate(name, path, names):
     (folder / "deck.log").write_text(log)
     if result.returncode != 0 or re.search(r"(?m)^Error|error:", log):
         sys.exit(f"ngspice failed in {folder}; see {folder / 'deck.log'}")
+    # a failed operating point becomes a transient one silently, and KLU is the first to lose it
+    if "Transient op started" in log:
+        sys.exit(f"no operating point in {folder}; see {folder / 'deck.log'}")
     try:
         return printed(result.stdout, names)
     except ValueError as error:

@@ -16,25 +16,27 @@ rref IREF VSSA 100meg
 cref IREF VSSA 2p   $ pad and wiring of the reference pin
 
 * clock, reset and code through 50 ohm with 0.2 ns edges
+* Reset and each code change with a falling clock edge, 10 ns ahead of the rising edge that registers
+* them, so that their ramps fall in the time steps that the clock edge takes anyway.
 vclock clock_source 0 pulse(0 {vddd} 0 0.2n 0.2n 9.8n 20n)
 rclock clock_source CLK 50
-vreset reset_source 0 pwl(0 0 15n 0 15.2n {vddd})
+vreset reset_source 0 pwl(0 0 10n 0 10.2n {vddd})
 rreset reset_source RST_N 50
-vcode0 code_source0 0 pwl(0 0 52n 0 52.2n {vddd} 72n {vddd} 72.2n 0 92n 0 92.2n {vddd} 112n {vddd} 112.2n 0 132n 0 132.2n {vddd} 152n {vddd} 152.2n 0 172n 0 172.2n {vddd} 192n {vddd} 192.2n 0 232n 0 232.2n {vddd} 252n {vddd} 252.2n 0 272n 0 272.2n {vddd} 292n {vddd} 292.2n 0 312n 0 312.2n {vddd} 332n {vddd} 332.2n 0)
+vcode0 code_source0 0 pwl(0 0 30n 0 30.2n {vddd} 50n {vddd} 50.2n 0 70n 0 70.2n {vddd} 90n {vddd} 90.2n 0 110n 0 110.2n {vddd} 130n {vddd} 130.2n 0 150n 0 150.2n {vddd} 170n {vddd} 170.2n 0 210n 0 210.2n {vddd} 230n {vddd} 230.2n 0 250n 0 250.2n {vddd} 270n {vddd} 270.2n 0 290n 0 290.2n {vddd} 310n {vddd} 310.2n 0)
 rcode0 code_source0 D0 50
-vcode1 code_source1 0 pwl(0 0 72n 0 72.2n {vddd} 112n {vddd} 112.2n 0 132n 0 132.2n {vddd} 172n {vddd} 172.2n 0 212n 0 212.2n {vddd} 232n {vddd} 232.2n 0 272n 0 272.2n {vddd} 292n {vddd} 292.2n 0 332n 0 332.2n {vddd})
+vcode1 code_source1 0 pwl(0 0 50n 0 50.2n {vddd} 90n {vddd} 90.2n 0 110n 0 110.2n {vddd} 150n {vddd} 150.2n 0 190n 0 190.2n {vddd} 210n {vddd} 210.2n 0 250n 0 250.2n {vddd} 270n {vddd} 270.2n 0 310n 0 310.2n {vddd})
 rcode1 code_source1 D1 50
-vcode2 code_source2 0 pwl(0 0 52n 0 52.2n {vddd} 72n {vddd} 72.2n 0 92n 0 92.2n {vddd} 112n {vddd} 112.2n 0 132n 0 132.2n {vddd} 152n {vddd} 152.2n 0 172n 0 172.2n {vddd} 192n {vddd} 192.2n 0 232n 0 232.2n {vddd} 252n {vddd} 252.2n 0 272n 0 272.2n {vddd} 292n {vddd} 292.2n 0 312n 0 312.2n {vddd} 332n {vddd} 332.2n 0)
+vcode2 code_source2 0 pwl(0 0 30n 0 30.2n {vddd} 50n {vddd} 50.2n 0 70n 0 70.2n {vddd} 90n {vddd} 90.2n 0 110n 0 110.2n {vddd} 130n {vddd} 130.2n 0 150n 0 150.2n {vddd} 170n {vddd} 170.2n 0 210n 0 210.2n {vddd} 230n {vddd} 230.2n 0 250n 0 250.2n {vddd} 270n {vddd} 270.2n 0 290n 0 290.2n {vddd} 310n {vddd} 310.2n 0)
 rcode2 code_source2 D2 50
-vcode3 code_source3 0 pwl(0 0 72n 0 72.2n {vddd} 112n {vddd} 112.2n 0 132n 0 132.2n {vddd} 172n {vddd} 172.2n 0 212n 0 212.2n {vddd} 232n {vddd} 232.2n 0 272n 0 272.2n {vddd} 292n {vddd} 292.2n 0 332n 0 332.2n {vddd})
+vcode3 code_source3 0 pwl(0 0 50n 0 50.2n {vddd} 90n {vddd} 90.2n 0 110n 0 110.2n {vddd} 150n {vddd} 150.2n 0 190n 0 190.2n {vddd} 210n {vddd} 210.2n 0 250n 0 250.2n {vddd} 270n {vddd} 270.2n 0 310n 0 310.2n {vddd})
 rcode3 code_source3 D3 50
-vcode4 code_source4 0 pwl(0 0 52n 0 52.2n {vddd} 92n {vddd} 92.2n 0 152n 0 152.2n {vddd} 192n {vddd} 192.2n 0 252n 0 252.2n {vddd} 312n {vddd} 312.2n 0)
+vcode4 code_source4 0 pwl(0 0 30n 0 30.2n {vddd} 70n {vddd} 70.2n 0 130n 0 130.2n {vddd} 170n {vddd} 170.2n 0 230n 0 230.2n {vddd} 290n {vddd} 290.2n 0)
 rcode4 code_source4 D4 50
-vcode5 code_source5 0 pwl(0 0 52n 0 52.2n {vddd} 72n {vddd} 72.2n 0 172n 0 172.2n {vddd} 192n {vddd} 192.2n 0 232n 0 232.2n {vddd} 332n {vddd} 332.2n 0)
+vcode5 code_source5 0 pwl(0 0 30n 0 30.2n {vddd} 50n {vddd} 50.2n 0 150n 0 150.2n {vddd} 170n {vddd} 170.2n 0 210n 0 210.2n {vddd} 310n {vddd} 310.2n 0)
 rcode5 code_source5 D5 50
-vcode6 code_source6 0 pwl(0 0 52n 0 52.2n {vddd} 112n {vddd} 112.2n 0 132n 0 132.2n {vddd} 192n {vddd} 192.2n 0 272n 0 272.2n {vddd} 292n {vddd} 292.2n 0)
+vcode6 code_source6 0 pwl(0 0 30n 0 30.2n {vddd} 90n {vddd} 90.2n 0 110n 0 110.2n {vddd} 170n {vddd} 170.2n 0 250n 0 250.2n {vddd} 270n {vddd} 270.2n 0)
 rcode6 code_source6 D6 50
-vcode7 code_source7 0 pwl(0 0 32n 0 32.2n {vddd} 92n {vddd} 92.2n 0 152n 0 152.2n {vddd} 212n {vddd} 212.2n 0 252n 0 252.2n {vddd} 312n {vddd} 312.2n 0)
+vcode7 code_source7 0 pwl(0 0 10n 0 10.2n {vddd} 70n {vddd} 70.2n 0 130n 0 130.2n {vddd} 190n {vddd} 190.2n 0 230n 0 230.2n {vddd} 290n {vddd} 290.2n 0)
 rcode7 code_source7 D7 50
 
 xbectrim
@@ -81,13 +83,14 @@ vdump DUMP VSSA 0
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+* KLU needs pivrel 0.1 to find this netlist's operating point; at its default it finds none
+option method=gear reltol=1e-4 klu pivrel=0.1
 save i(vdda) i(vddd) v(VDDA) v(VDDD)
-tran 0.1n 375n 0 0.5n
+tran 0.1n 355n 0 2n
 let analog_power = -v(VDDA) * i(vdda)
 let digital_power = -v(VDDD) * i(vddd)
-meas tran analog_w avg analog_power from=50n to=370n
-meas tran digital_w avg digital_power from=50n to=370n
+meas tran analog_w avg analog_power from=30n to=350n
+meas tran digital_w avg digital_power from=30n to=350n
 let vdda_mw = 1000 * analog_w
 let vddd_mw = 1000 * digital_w
 let total_mw = vdda_mw + vddd_mw
