@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. The table
 keeps each finding with its failing case, its severity, the fix and the run or test that
 covers it. Cases 9 and 10 came from a second reading of the plan and the specification,
-and cases 11 to 17 from a review of the first cut with short runs and its waveforms.
+cases 11 to 17 from a review of the first cut with short runs and its waveforms, and cases
+23, 25, 26 and 28 from a review of the whole specification as built, with a clean-clone CI
+run and a reading of the measurement code.
 
 .. list-table::
    :header-rows: 1
@@ -108,9 +110,8 @@ and cases 11 to 17 from a review of the first cut with short runs and its wavefo
      - The model's spectrum comes from its output waveform over the same 4096 updates, at
        least 16 points an update, each averaged over its interval, with spurs searched up
        to 25 MHz.
-     - ``model`` at every corner, seeds 1 and 2. The planted fault ``late_unary_cell``
-       (case 16) makes U8 switch 0.9 to 1.9 ns late and fails ``sfdr`` at every corner and
-       seed (50.8 to 55.5 dBc).
+     - ``model`` at every corner, seeds 1 and 2. On the model at tt, seed 2, U8 delayed by
+       hand by 1 ns read 53.5 dBc and by 2 ns 47.4 dBc; B3 delayed by 1.5 ns 53.3 dBc.
    * - 11
      - vbc came from a 0.5/1.2 um diode unlike the 1/0.3 um array cascode, so the unit's Vsd
        was the difference of two unlike Vsg. The array cascode of U8 fell to -14.4 mV over
@@ -179,8 +180,8 @@ and cases 11 to 17 from a review of the first cut with short runs and its wavefo
      - medium
      - The slip is planted on one instance. The model was tried first with a delay added by
        hand to U8 (0.4 ns gave 61.5 dBc, 0.7 ns 56.6 dBc and 1 ns 53.4 dBc).
-     - The fault ``late_unary_cell`` writes U8's gate wires as 0.5 pF in spice/core.py and
-       fails ``sfdr`` at every corner and seed in CI.
+     - The model runs of case 10. The fault of a late cell planted for it was code that
+       nobody writes by accident and was replaced (case 25).
    * - 17
      - The scan controller on the kit's cell SPICE is about 10,000 transistors, six times
        the DAC, so a power transient of the whole circuit would take about 18 minutes.
@@ -188,3 +189,29 @@ and cases 11 to 17 from a review of the first cut with short runs and its wavefo
      - The scan controller's idle VDDD draw comes from a short deck of its own (CLK at
        50 MHz, SCAN_EN and SCAN_UPDATE low), added to the DAC's deck in one command bench.
      - ``power`` at tt (``scan_mw`` 0.0016 mW).
+   * - 23
+     - Three rows' arithmetic had no tests: ``read_error_pct`` was computed inline in the
+       testmode bench beside an unused tested function, and neither the disturbance ratio
+       nor the model bench's crossing, edge charge, driver edges, unit currents and skew
+       spread had a test.
+     - medium
+     - Each figure is a small function (tester.read_error with benches/testmode_figures.py,
+       benches/disturbance_figures.py, benches/model_figures.py) that the bench calls.
+     - tests/test_testmode_figures.py, tests/test_disturbance_figures.py and
+       tests/test_model_figures.py: signals with known answers, the worst picked in either
+       order, and missing or garbled inputs that must raise. testmode and disturbance at tt,
+       seeds 1 and 2, printed the same figures to the last digit before and after.
+   * - 25
+     - The model fault wrote ``0.25p if name == "U8"`` into spice/core.py's loop, code that
+       nobody writes by accident, and its best run read 55.5 dBc against the 56 dBc limit.
+     - low
+     - The fault ``unscaled_binary8_cascode`` is a slip confined to one block: binary8's
+       cascode written as binary1's line, m=1 in place of m=8, so one unit-wide cascode
+       pinches B3's eight enabled units and B3 falls 24 to 37 % short, beyond its spares'
+       reach. Tried on the model first: B3 at 0.85 of its current gave 54.1 dBc and at 0.71
+       48.5 dBc (tt, seed 2). A binary8 switch quad at ten times its width, also tried,
+       missed the 2 dB margin at the slow corner (54.0 dBc).
+     - The fault fails ``sfdr`` at every corner and seed: 48.0 and 48.6 dBc at tt, 46.1 and
+       46.6 at slow, 49.7 and 50.5 at fast (seeds 1 and 2), on a copy with the patch
+       applied. ``model_agreement`` still passes under it (0.015 to 0.047 LSB), since model
+       and transistors see the same short cell.
