@@ -215,3 +215,28 @@ run and a reading of the measurement code.
        46.6 at slow, 49.7 and 50.5 at fast (seeds 1 and 2), on a copy with the patch
        applied. ``model_agreement`` still passes under it (0.015 to 0.047 LSB), since model
        and transistors see the same short cell.
+   * - 26
+     - CI does not fit a two-core machine: a clean-clone run beside two other simulations
+       took 1 h 26 min and 347 CPU-minutes, and signoff runs as many simulations as there
+       are cores. The model bench with its fault was about 30 % of it, linearity 22 %,
+       function 19 % and settling 10 %.
+     - high
+     - The static decks of one bench share one ngspice session on KLU, with each cell's
+       path change staged over two unread points; the model bench reads its two passes in
+       one sweep. Function and power run on KLU and drop their idle updates; settling holds
+       a fine step only around its judged edges. The model fault is a static slip.
+     - The run of record (README, Run time): a clean clone as ``taskset -c 0,1 bash
+       .ci/run``, green in 84 min 45 s and 148 CPU-minutes, down from 347. Not yet
+       within the budget of finding 28.
+   * - 28
+     - A budget of 90 CPU-minutes cannot be reached: the first 100 ns of the function deck
+       took 89 s on KLU, so its 460 ns cost 6 to 7 minutes a corner, and the benches of the
+       day had a floor of about 76 CPU-minutes before testmode, disturbance, headroom, the
+       flow and the drawn blocks.
+     - high
+     - The budget is 120 CPU-minutes for the whole run, under 75 minutes on two cores, and
+       no run over 7 minutes alone.
+     - The run of record: missed, 148 CPU-minutes and 84 min 45 s on two cores; function
+       at the slow corner (8.2 min) and power (8.5 min) run over 7 minutes, and the model
+       bench takes 3.7 to 5.7 minutes against its aim of 2. The six model runs of the
+       model fault run one at a time, 25 minutes of the wall time.

@@ -29,7 +29,7 @@ the spectrum. The tester procedure (tester/) trims each die through the scan reg
 ## Results
 
 Each figure is the worst over the corners and mismatch samples that the row names, from the
-`signoff run` of `.ci/run` on commit 30f13bc, run on a clean clone. The fifteen unary cells
+`signoff run` of `.ci/run` on commit 0910ec1, run on a clean clone on two cores (Run time). The fifteen unary cells
 are the extracted layout (capacitance only) in every transistor run; the bias, binary cells,
 drivers and load are schematics with estimated wire loads. The corners are tt (1.2 V, 27 C),
 slow (ss, 1.08 V, -40 C, wcs resistors) and fast (ff, 1.32 V, 105 C, bcs resistors). Rows
@@ -68,22 +68,25 @@ past its step row at the fast corner. The spectrum shows no trace of it: every c
 sample reads 67.7 dBc, with the largest spur where ideal 8-bit codes put it.
 
 Other figures of the same run: INL before trim at tt is 0.286 LSB (seed 1) and 0.319 LSB
-(seed 2). The gates of U8 cross at 42 mV at the slow corner (68 mV at tt, 115 mV at fast),
+(seed 2). The gates of U8 cross at 42 mV at the slow corner (70 mV at tt, 113 mV at fast),
 and its cascode keeps 86 mV above Vdsat during the full-scale steps there. The power divides
-into 0.893 mW from VDDA, 0.020 mW for the datapath and 0.0016 mW for the idle scan
+into 0.893 mW from VDDA, 0.021 mW for the datapath and 0.0016 mW for the idle scan
 controller. The model's output capacitance fits at 2.25 pF and its loads at 366 to 439 ohm
 over the corners. Every linearity and model run's swept cell currents matched their
 test-mode readings within 0.20 % of a unit. The planted faults were all caught:
-short_shift_resistor by bias_headroom (-52.5 mV), late_unary_cell by sfdr (50.8 to 55.5 dBc over the six runs of commit 74da593),
+short_shift_resistor by bias_headroom (-52.5 mV), unscaled_binary8_cascode by sfdr (46.1 to 50.5 dBc over its six runs),
 early_thermometer by logic_bench (4,619 failures), and swapped_select_lines by the unary
-cell's LVS.
+cell's LVS. unscaled_binary8_cascode writes binary8's cascode as binary1's line, m=1 in place
+of m=8, so one unit-wide cascode pinches B3's eight enabled units; B3 then delivers 24 to 37 %
+less than its weight, beyond its spares' reach (design review, case 25).
 
 The fast transfer curves agree with one .dc sweep of the codes within 0.00002 LSB at every
 code at the slow corner, seeds 1 and 2 (`make linearity-direct CORNER=slow` on commit
 30a6c36 against the slow runs of `make mismatch` on commit 189e8b9, both with the drivers at
-twice their final width).
-The static decks hold every driver still, and this run's curves at tt and slow match those
-of `make mismatch` within 0.000005 LSB at every code. The mismatch spread over ten dies, the
+twice their final width). This run's curves match those of the static decks before their
+sessions, KLU and staged path changes (commit 4025436, `signoff sim` of linearity at each
+corner, seeds 1 and 2) within 0.000014 LSB at every code. `make linearity-direct`, `make
+mismatch` and `make tolerance` were not rerun on the new decks. The mismatch spread over ten dies, the
 trim's reach, the yield, the output noise and the crossed corners are in the datasheet.
 
 ## Use
@@ -121,22 +124,71 @@ linearity, disturbance or model).
 the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on
 the pending list, so bectrim is not signed off while signoff/pending holds a row.
 
-`.ci/run` on a clean clone of commit 30f13bc on 8 cores, with an empty HOME and two other
-single-thread simulations running beside it the whole time (a third for its first 26
-minutes), took 50 min 59 s of wall time and 226 CPU-minutes. The bectrim configuration's
-rows took 30 min 55 s and its faults 19 min 53 s; the unary cell's configuration ran beside
-them. The aim of 30 minutes was missed by 21 minutes. Two things make the excess. The model
-bench takes 5 to 10 minutes a run, since it reads the tester's 170 readings twice, against an
-aim of 2 minutes. The fault late_unary_cell reruns it at three corners and two samples on
-the two cores that signoff gives a fault, three rounds in a row. That run failed on the fault
-itself, which was then resized (doc/failures.md, Model fault sized for the drivers of the
-day). Commit 74da593, with the fault at 0.25 pF and the figures above unchanged, then passed
-`.ci/run` on a clean clone with an empty HOME in 47 min 58 s and 215 CPU-minutes (SIGNOFF
-OPEN bectrim with driver_skew pending, SIGNOFF PASS unary_cell, every fault caught). Six
-single-thread simulations of the fault's own check ran beside its first 13 minutes and none
-after, so that run was not timed under two busy threads. The longest runs of the busy run were function at the slow corner (20.2
-min), power (14.3 min), settling at slow (12.4 min), linearity at tt (10.5 min) and the model
-at slow (9.9 min), each with a time-out at least three times that.
+## Run time
+
+The run of record is `.ci/run` on a clean clone of commit 0910ec1 with an empty HOME and
+../shared beside it, as `taskset -c 0,1 bash .ci/run` under `/usr/bin/time` on an 8-core
+machine whose other cores ran other simulations: green (SIGNOFF OPEN bectrim with
+driver_skew pending, SIGNOFF PASS unary_cell, every fault caught) in 84 min 45 s of wall
+time and 148 CPU-minutes. That misses both budgets, 75 minutes on two cores and 120
+CPU-minutes, and three runs exceed the 7-minute cap. The bectrim rows took 59 min 12 s and
+its faults 25 min 21 s, almost all of it the six model runs of unscaled_binary8_cascode, which
+signoff runs one at a time while the other core waits.
+
+Minutes of each run in that run, from the birth of its log to its last output, two runs at a
+time on the two cores (so each about alone on one thread):
+
+| bench | tt | slow | fast | runs | CPU-minutes |
+|---|---|---|---|---|---|
+| function | 7.5 | 8.2 | 7.1 | 3 | 22.8 |
+| power | 8.5 | | | 1 | 8.5 |
+| settling | 3.9 | 6.5 | 4.3 | 3 | 14.6 |
+| linearity, seeds 1 and 2 | 3.4, 4.0 | 3.4, 3.4 | 3.4, 3.7 | 6 | 21.3 |
+| model, seeds 1 and 2 | 4.0, 3.7 | 5.6, 5.7 | 5.1, 5.2 | 6 | 29.2 |
+| testmode, seeds 1 and 2 | 1.8, 1.9 | 2.1, 2.0 | 2.2, 2.1 | 6 | 12.0 |
+| disturbance, seeds 1 and 2 | 0.3, 0.3 | 0.2, 0.3 | 0.2, 0.2 | 6 | 1.5 |
+| headroom at -40, 27 and 105 C | 0.3 to 0.4 | 0.3 to 0.4 | 0.3 to 0.4 | 12 | 4.5 |
+| logic, flow | | | | 2 | 1.1, 2.9 |
+| fault unscaled_binary8_cascode (model) | 3.4, 3.8 | 5.3, 4.7 | 3.9, 4.3 | 6 | 25.4 |
+| faults short_shift_resistor, early_thermometer | | | | 10 | 4.1 |
+| unary_cell.toml: step, DRC, LVS, extraction | 0.2 | 0.2 | 0.3 | 3 | under 2 |
+
+Before, at tt and slow on one thread beside other simulations on the same machine (commit
+4025436, `signoff sim` with `-j 1`): function 8.5 and 13.8 minutes of CPU, settling 5.5 and
+8.7, power 9.3, linearity about 7 and 4.8 a run, model about 6 and 6.3 a run, testmode about
+3.9 and 2.4 a run. The review's busy CI run of that commit took 347 CPU-minutes.
+
+What was cut: the static decks of one command bench share one ngspice session on KLU with
+staged path changes (Benches), which took linearity from about 4.8 to 3.4 minutes a run and
+testmode from 2.4 to 2.0 at the slow corner; the model bench's two reading passes are one
+sweep; function and power run on KLU and lose their idle updates before the first code
+(function at slow 13.8 to 8.2 minutes); settling holds a fine step only around its judged
+edges. The model bench takes 3.7 to 5.7 minutes against its aim of 2: at the slow corner,
+seed 1, its two reading passes took 119 s, the die deck and the trimmed cell sweeps 44 s,
+the 10.5 ns edge transient 91 s and the Icarus model 22 s (the static decks' own timing of
+that run beside other simulations). The readings are 340 test-mode points at about 10
+Newton iterations each, each iteration 19 to 24 ms, mostly the evaluation of about 3,300
+devices; the edge transient is 605 time points at a 20 ps maximum step, which already moves
+delay_ps by 1.25 ps against a 5 ps step, so it was kept. Those two parts alone pass 2
+minutes.
+
+Printed figures that moved by more than their printed resolution, before (commit 4025436,
+`signoff sim` at each corner, seeds 1 and 2) and after (this run):
+
+| figure | before | after | reason |
+|---|---|---|---|
+| test_reading, read_error_pct | 0.27736, 0.07274 % (slow); 0.08943, 0.02259 (tt); 0.04673, 0.01456 (fast) | 0.27731, 0.07279; 0.08947, 0.02253; 0.04668, 0.01471 | static solver path (KLU, staged points); 1e-12 A at reltol 1e-6 |
+| inl_agreement_lsb, tt seed 2 | 0.03781 | 0.03782 | same |
+| inl_drift_lsb, tt seed 2 | 0.02502 | 0.02501 | same |
+| inl_before_lsb, tt seed 1 | 0.28622 | 0.28623 | same |
+| conductance_ns_per_unit | 0.7327 (tt s2), 1.8756, 1.9681 (slow), 0.3968, 0.4043 (fast) | 0.7326, 1.8758, 1.9682, 0.3967, 0.4042 | same |
+| function, code_error_lsb | 0.014696 (tt), 0.017363 (slow) | 0.014544, 0.017210 | KLU and the codes' new timing; each code is still read 1 ns before the falling edge that ends its update |
+| settling, crossing_v | 67.57 mV (tt), 115 mV (fast, commit 30f13bc) | 69.73, 112.87 mV | the crossing is interpolated between time points, which the step guard places otherwise; at slow 41.58 to 41.56 mV |
+| settling, tail_lsb at tt | 0.00366 | 0.00379 | same |
+| power, total_mw | 0.91482 | 0.91490 | KLU, 2 ns maximum step, reset and codes with the falling edge; datapath 0.02046 to 0.02055 mW |
+
+Every other printed figure of linearity, testmode, disturbance and model is the same to its
+last digit, and every transfer curve moved by at most 0.000014 LSB.
 
 ## Blocks
 
@@ -309,7 +361,20 @@ Static benches (headroom, testmode, linearity, disturbance, noise) hold CLK low,
 core's cell inputs directly and run at reltol 1e-6. Currents are read by 0 V sources between core
 and load. Clocked benches run the datapath as its synthesised netlist on the kit's cell
 SPICE, from a 50 ohm clock with 0.2 ns edges, at reltol 1e-4 with method gear, with 2 pF on
-the reference pin. A command bench runs its decks one after another.
+the reference pin. Function and power run on KLU with a pivot threshold of 0.1, and change
+reset and code with a falling clock edge, 10 ns ahead of the rising edge that registers
+them. Settling stays on the sparse solver and holds its step near 50 ps only from 0.6 ns
+before each judged clock edge until its tail is read, through two 1 fF capacitors on a 2 GHz
+sine and cosine that connect to nothing else; elsewhere its step may grow to 2 ns.
+
+The static decks of one command bench that hold the outputs alike run as one ngspice
+session on KLU, one sweep a deck, so that the kit's models and the netlist are read once.
+Where a point moves a cell from one path to another (IOUTP or IOUTN, IOUT_TEST, DUMP), the
+sweep passes through two staged points first: the cell's unit selects move, then its path
+gates go half way, so that Newton never sees a cell leave one path while it takes another.
+The staged points are not read. The model bench takes its two reading passes in one sweep,
+the second pass at the run's supply and temperature, with every input level a fraction of
+VDDA.
 
 The linearity bench trims every die from 170 test-mode readings at 27 C and 1.2 V and keeps
 the selection at the corner's supply and at -40, 27 and 105 C. In DC the cells meet only at
@@ -318,7 +383,8 @@ comes from one deck that sweeps IOUTP from 0 to 0.25 V in 10 mV steps with every
 to IOUTP, then with every cell steered to IOUTN (IOUTN held at full scale less IOUTP), and
 reads each cell's sense source and the load's. benches/transfer.py then solves every code
 where the summed cell currents, the off switches' leakage included, meet the load's own I-V.
-No driver flips during a sweep. Mismatch is drawn per instance in netlist order, so every
+Each sweep runs with every cell steered away first, rising, then steered to IOUTP, falling,
+so the drivers flip once, at one held voltage. Mismatch is drawn per instance in netlist order, so every
 deck of a run is written from one core in one order. Each run stops unless every cell's
 swept current at 0.1 V lies within 1 % of a unit of its test-mode reading in the same deck,
 and a deck of the same make repeats the trim's own readings to within 1 % of a unit, which

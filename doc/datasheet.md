@@ -48,7 +48,7 @@ D, SCAN_EN, SCAN_IN, SCAN_UPDATE and RST_N change on the falling CLK edge.
 
 ## Performance
 
-From the `signoff run` of `.ci/run` on commit 30f13bc, run on a clean clone. Each figure is
+From the `signoff run` of `.ci/run` on commit 30f13bc, run on a clean clone; the run of record of commit 0910ec1 (README, Run time) gives the same figures at the printed resolution but the gate crossing of U8 (70 mV at tt, 113 mV at fast) and the datapath's power (0.021 mW). Each figure is
 the worst over the corners and the two fixed-seed mismatch samples that its row names. The
 corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs resistors) and fast (ff, 1.32 V,
 105 C, bcs resistors). The run folder is under build/signoff/bectrim/spec/.
@@ -123,8 +123,9 @@ After trim the INL of tt seed 1 steps by about -0.18 LSB at 27 C where U2 turns 
 leave it 0.13 LSB short. The fast curves agree with one .dc sweep of every code of the whole
 DAC within 0.00002 LSB at every code at the slow corner, seeds 1 and 2 (`make
 linearity-direct CORNER=slow` on commit 30a6c36 against the slow runs of `make mismatch` on
-commit 189e8b9, both with the drivers at twice their final width, which the static decks hold
-still; the curves above match that mismatch run's within 0.000005 LSB).
+commit 189e8b9, both with the drivers at twice their final width; the curves above match that
+mismatch run's within 0.000005 LSB, and those of the run of record of commit 0910ec1, whose
+static decks flip each driver once a sweep, within 0.000014 LSB).
 
 ## Spectrum
 
@@ -239,8 +240,8 @@ leakage (`make scan-power`, `--at temp=105` for the last).
 `make mismatch` runs linearity, testmode and disturbance on ten fixed-seed dies at tt and at
 the slow corner, on the extracted unary cells, with the test mode driven through the scan
 controller's RTL. Seed n is one die at both corners. The run was made on commit 189e8b9,
-whose drivers were twice their final width. The static decks hold every driver still, and the
-final netlist's CI run repeats seeds 1 and 2 at tt and slow to every printed digit, with
+whose drivers were twice their final width. The static decks of that run held every driver
+still, and the CI run of commit 30f13bc repeats seeds 1 and 2 at tt and slow to every printed digit, with
 transfer curves within 0.000005 LSB of that run's at every code. No die failed a row. The
 disturbance rejection of seed 7 comes within 2.7 dB of its 40 dB limit at the slow corner.
 Its two cells differ by 0.29 LSB before trim and still by 0.18 LSB after, so the trim runs

@@ -160,3 +160,19 @@ The scan controller idle on the cell SPICE (about 10,000 transistors) first took
 over 13 clock cycles, 57 s of it in the sparse solver's reordering. It now runs on KLU for
 70 ns, one cycle to settle and two that must agree within 2 %, about 2 minutes. Reltol 1e-3
 read 10 % low and was not kept.
+
+## CI over the budget of a two-core machine
+A clean-clone CI run took 347 CPU-minutes, about three hours on two cores. The static decks
+now run each bench's decks of one make in one ngspice session on KLU, with each cell's path
+change staged over intermediate points so that Newton never sees a cell leave one path while
+it takes another; the model bench takes its two reading passes in one sweep, the second at
+the run's supply and temperature. The clocked decks run on KLU where it converges, change
+reset and code with the falling clock edge, and drop the idle updates before the first code.
+The run of record still missed the 120 CPU-minute budget and the 7-minute cap on function
+at the slow corner and on power (README, Run time).
+
+## KLU without an operating point
+On KLU at its default pivot threshold, ngspice found no operating point of the function and
+power decks and fell back to a transient one. A pivot threshold of 0.1 (pivrel) finds it.
+The settling deck stays on the sparse solver: at its 50 ps steps KLU's Newton iterations
+failed again and again and the run took twice as long.
