@@ -121,10 +121,11 @@ tolerance: all
 	BECTRIM_RELTOL=1e-7 signoff sim $(CONFIG) testmode --corner slow --samples 2
 	BECTRIM_RELTOL=1e-7 signoff sim $(CONFIG) linearity --corner slow --samples 2
 
-# ten dies at tt and at the slow corner, for the datasheet's mismatch table
+# ten dies at tt and at the slow corner, for the datasheet's mismatch table; the model bench tries every static deck
+# on each of them
 MISMATCH := build/mismatch
 mismatch: all
-	signoff sim $(CONFIG) linearity testmode disturbance --corner tt,slow --samples 10 --out $(MISMATCH)
+	signoff sim $(CONFIG) linearity testmode disturbance model --corner tt,slow --samples 10 --out $(MISMATCH)
 	python3 doc/mismatch.py $(MISMATCH)/spec
 
 # output noise at mid-scale from .noise, an estimate, since ngspice devices are silent in transient

@@ -24,37 +24,21 @@ NO_CELL = 19
 # another die (another instance order) misses by about 10% of a unit
 GUARD_UNITS = 0.01
 
-def readings_at(conditions):
-    """The tester's 170 test-mode readings by name at each (supply, temp) of conditions, all in one run; two at
-    different temperatures are two passes of one sweep, the second starting where the first ends."""
+def readings_at(supply, temp):
+    """The tester's 170 test-mode readings by name at one supply and temperature."""
     plan = reading_plan()
     # Every cell onto IOUT_TEST at once is a step that Newton takes far better from the last cell's reading than
     # from the first reading to the next, so the deck measures it last.
     order = sorted(plan, key=lambda reading: reading.address == ALL_CELLS)
-
-    def points(supply):
-        return [state(supply, selection=reading.selection, address=reading.address) for reading in order]
-
-    temps = tuple(temp for _, temp in conditions)
-    title = "bectrim readings at " + ", then at ".join(f"{supply:g} V and {temp:g} C" for supply, temp in conditions)
-    if len(set(temps)) == len(conditions) == 2:
-        measured = simulate({"readings": (points(1.0), tuple(supply for supply, _ in conditions), temps, title)})
-        passes = [measured["readings"][temp] for temp in temps]
-    else:
-        names = ["readings"] + [f"readings_{index + 1}" for index in range(1, len(conditions))]
-        measured = simulate({name: (points(supply), supply, (temp,), title)
-                             for name, (supply, temp) in zip(names, conditions)})
-        passes = [measured[name][temp] for name, (_, temp) in zip(names, conditions)]
-    result = []
-    for currents in passes:
-        by_name = {reading.name: current[1] for reading, current in zip(order, currents)}
-        result.append({reading.name: by_name[reading.name] for reading in plan})
-    return result
+    points = [state(supply, selection=reading.selection, address=reading.address) for reading in order]
+    measured = simulate({"readings": (points, supply, (temp,), f"bectrim readings at {supply:g} V and {temp:g} C")})
+    by_name = {reading.name: current[1] for reading, current in zip(order, measured["readings"][temp])}
+    return {reading.name: by_name[reading.name] for reading in plan}
 
 
 def trim_die():
     """The readings at 27 C and 1.2 V and the tester's trim of them."""
-    trim_readings = readings_at([(TRIM_VOLTS, TRIM_TEMP)])[0]
+    trim_readings = readings_at(TRIM_VOLTS, TRIM_TEMP)
     return trim_readings, trim(trim_readings)
 
 
@@ -70,7 +54,8 @@ def guard_points(selection, supply):
 
 def cell_sweeps(trim_readings, result, wanted, vdd):
     """Each cell's IOUTP current against the IOUTP voltage, steered there and steered away, and the load's current,
-    for each (selection, temp) of wanted; no driver flips during a sweep."""
+    for each (selection, temp) of wanted; no driver flips during a sweep. Also each cell's test-mode reading in the
+    same deck, less the leakage with no cell addressed, by name of wanted."""
     count = len(SWEEP)
     # The guard readings of a sweep deck come from that deck, so one deck of the same make first repeats the trim's
     # own readings of each cell at 27 C, 1.2 V and the reset selection: the sweeps run on the die that was trimmed.
@@ -93,7 +78,7 @@ def cell_sweeps(trim_readings, result, wanted, vdd):
         sys.exit(f"a cell's test-mode reading is {error * 100:.2f}% of a unit off the trim's own, so the sweeps ran "
                  "on another die")
     print(f"die_reading_error_pct = {error * 100:.5f}")
-    sweeps = {}
+    sweeps, guards = {}, {}
     worst = 0.0
     for name, by_temp in solved.items():
         rows = by_temp[wanted[name][1]]
@@ -110,13 +95,14 @@ def cell_sweeps(trim_readings, result, wanted, vdd):
                      "reading in the same deck")
         worst = max(worst, error)
         sweeps[name] = (to_p, to_n, [row[2] for row in steered_p])
+        guards[name] = tests
     print(f"curve_reading_error_pct = {worst * 100:.5f}")
-    return sweeps
+    return sweeps, guards
 
 
 def fast_curves(trim_readings, result, wanted, vdd):
     """The IOUTP current at every code, where each code's cell currents meet the load's."""
-    sweeps = cell_sweeps(trim_readings, result, wanted, vdd)
+    sweeps = cell_sweeps(trim_readings, result, wanted, vdd)[0]
     return {name: transfer_curve(SWEEP, *sweep) for name, sweep in sweeps.items()}
 
 

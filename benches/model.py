@@ -5,11 +5,11 @@ import sys
 
 import numpy
 
-from linearity import SWEEP, TRIM_TEMP, TRIM_VOLTS, cell_sweeps, readings_at
-from model_figures import driver_edges, slope, spread, unit_currents
+from linearity import SWEEP, cell_sweeps, trim_die
+from model_figures import driver_edges, scaled_units, slope, spread, unit_currents
 from spectrum import inl_agreement, read_waveform, sfdr_dbc, spurs
 from static_deck import ROOT, deck, start, state
-from tester import CELLS, trim
+from tester import CELLS
 from transfer import transfer_curve
 
 vdd = float(os.environ["SIGNOFF_VDD"])
@@ -35,6 +35,16 @@ CODE = "pwl(0 0 0.6n 0 0.8n {v} 5.8n {v} 6n 0)"
 CODE_NETS = [f"cell{index}" for index in range(len(CELLS))]
 WINDOW = (-0.5e-9, 3.8e-9)
 STOP = 10.5e-9
+# The step stays at 20 ps or finer only from 0.6 ns before each falling CLK crossing to 1.5 ns after it, where the
+# cells' currents have settled, held there by 1 fF on each of four phases of a windowed 5.25 GHz wave, nodes that
+# connect to nothing else. Elsewhere it may grow to 0.1 ns; at 0.2 ns the output's RC tail moved output_pf by 0.1 %.
+FINE = (-0.5e-9, 1.6e-9)
+FINE_STEP = 20e-12
+FINE_HERTZ = 5.25e9
+# The charge tolerance sets each capacitor's step, which varies by 12 % over a period with two phases and ngspice
+# rejected one time point in five; four phases vary it by 3 %. At 5 GHz a step reached 20.03 ps.
+PHASES = 4
+LONGEST_STEP = 0.1e-9
 
 
 def edge_deck(selection):
@@ -65,6 +75,16 @@ def edge_deck(selection):
             lines.append("cref IREF VSSA 2p")
     if replaced != {"CLK", *CODE_NETS}:
         sys.exit("the static deck does not hold CLK and every cell input at a constant level")
+    # The window is a B source's pwl, which sets no breakpoints: each costs four or five short steps after it. That
+    # pwl extrapolates past its last point, so a flat stretch ends it.
+    window = [0, 0]
+    for edge in EDGES:
+        window += [edge + FINE[0] - 0.1e-9, 0, edge + FINE[0], 1, edge + FINE[1], 1, edge + FINE[1] + 0.1e-9, 0]
+    window = f"pwl(time, {', '.join(f'{value:g}' for value in window + [1, 0])})"
+    lines += ["", "* step guard"]
+    for phase in range(PHASES):
+        wave = f"cos(2 * 3.141592653589793 * ({FINE_HERTZ:g} * time - {phase / (2 * PHASES):g}))"
+        lines += [f"bstep_{phase} step_{phase} 0 v = {window} * {wave}", f"cstep_{phase} step_{phase} 0 1f"]
     vectors = {"clock": "v(CLK)", "ioutp": "v(IOUTP)", "ioutn": "v(IOUTN)", "load_p": "i(vload_p)",
                "load_n": "i(vload_n)"}
     for cell in CELLS:
@@ -72,7 +92,7 @@ def edge_deck(selection):
         vectors |= {f"gp_{name}": f"v({core}gp_{name})", f"gn_{name}": f"v({core}gn_{name})",
                     f"p_{name}": f"i(v.{core}vsense_p_{name})", f"n_{name}": f"i(v.{core}vsense_n_{name})"}
     lines += [".control", "set num_threads=1", f"option method=gear reltol=1e-4 temp={temp:g}",
-              "set wr_singlescale", f"save {' '.join(vectors.values())}", f"tran 2p {STOP:g} 0 20p",
+              "set wr_singlescale", f"save {' '.join(vectors.values())}", f"tran 2p {STOP:g} 0 {LONGEST_STEP:g}",
               f"wrdata edges.txt {' '.join(vectors.values())}", ".endc", ".end"]
     return "\n".join(lines) + "\n", list(vectors)
 
@@ -84,7 +104,13 @@ def run_edges(selection):
     log = (run / "deck.log").read_text()
     if code != 0 or "Error" in log or "error:" in log:
         sys.exit(f"ngspice failed in {run}; see {run / 'deck.log'}")
-    return read_edges(run / "edges.txt", names)
+    waves = read_edges(run / "edges.txt", names)
+    for edge in EDGES:
+        time = waves["time"][(waves["time"] >= edge + FINE[0]) & (waves["time"] <= edge + FINE[1])]
+        longest = float(numpy.max(numpy.diff(time))) if len(time) > 1 else FINE[1] - FINE[0]
+        if longest > FINE_STEP * 1.001:
+            sys.exit(f"the edge transient took a {longest * 1e12:.1f} ps step in its fine window at {edge * 1e9:g} ns")
+    return waves
 
 
 def read_edges(path, names):
@@ -133,19 +159,18 @@ def compile_model():
         sys.exit("iverilog failed on the model:\n" + run.stdout + run.stderr)
 
 
-# selection from the tester's readings at 27 C and 1.2 V, as on a tester, and the same readings at the run's supply
-# and temperature for the units, both in one run
-conditions = [(TRIM_VOLTS, TRIM_TEMP)]
-if (vdd, temp) != (TRIM_VOLTS, TRIM_TEMP):
-    conditions.append((vdd, temp))
-readings = readings_at(conditions)
-trim_readings, corner_readings = readings[0], readings[-1]
-result = trim(trim_readings)
+# selection from the tester's readings at 27 C and 1.2 V, as on a tester
+trim_readings, result = trim_die()
 selection = result.selection
-units, fixed = unit_currents(corner_readings)
 
-# cell sweeps of the trimmed die at the run's conditions
-to_p, to_n, load = cell_sweeps(trim_readings, result, {"trimmed": (selection, temp)}, vdd)["trimmed"]
+# Cell sweeps of the trimmed die at the run's conditions. Their guard points read each trimmed cell in test mode
+# there, to which each cell's units and fixed group from the trim readings are scaled.
+sweeps, guards = cell_sweeps(trim_readings, result, {"trimmed": (selection, temp)}, vdd)
+to_p, to_n, load = sweeps["trimmed"]
+try:
+    units, fixed = scaled_units(*unit_currents(trim_readings), selection, guards["trimmed"])
+except ValueError as error:
+    sys.exit(f"the units at the run's conditions: {error}")
 transistors = transfer_curve(SWEEP, to_p, to_n, load)
 conductance = [-slope(SWEEP, cell, FIT_VOLTS) for cell in to_p]
 resistance = 1 / slope(SWEEP, load, FIT_VOLTS)
@@ -191,7 +216,7 @@ differential = run_model(parameters, selection, sine[-WARM:] + sine, "sine")[0]
 sfdr, spur_bin = sfdr_dbc(differential, CYCLES, LAST_BIN)
 largest = spurs(differential, CYCLES, LAST_BIN, 4)
 
-mean_unit = corner_readings["full"] / 255
+mean_unit = sum(guards["trimmed"]) / 255
 
 print(f"sfdr_dbc = {sfdr:.3f}")
 print(f"sfdr_spur_mhz = {spur_bin / (UPDATES * PERIOD) / 1e6:.4f}")

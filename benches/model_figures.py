@@ -114,6 +114,25 @@ def unit_currents(readings):
     return units, fixed
 
 
+def scaled_units(units, fixed, selection, readings):
+    """Units and fixed groups of unit_currents, each cell's scaled by one ratio so that its fixed group and enabled
+    units add up to its reading in readings, one a cell in the order of CELLS."""
+    if len(readings) != len(CELLS):
+        raise ValueError(f"{len(readings)} cell readings, expected {len(CELLS)}")
+    if len(units) != SELECT_BITS or len(fixed) != len(CELLS) or len(selection) != SELECT_BITS:
+        raise ValueError(f"expected {SELECT_BITS} units and selection bits and {len(CELLS)} fixed groups")
+    units, fixed = list(units), list(fixed)
+    for index, (cell, reading) in enumerate(zip(CELLS, readings)):
+        current = fixed[index] + sum(units[bit] for bit in cell.bits if selection[bit])
+        if not (numpy.isfinite(reading) and numpy.isfinite(current) and reading > 0 and current > 0):
+            raise ValueError(f"{cell.name}: reading {reading!r} against {current!r} from its units")
+        ratio = reading / current
+        for bit in cell.bits:
+            units[bit] *= ratio
+        fixed[index] *= ratio
+    return units, fixed
+
+
 def slope(volts, values, fit_volts):
     """Slope of the straight line fitted to values at the volts up to fit_volts."""
     if len(volts) != len(values):

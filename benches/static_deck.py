@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import shutil
@@ -102,45 +103,34 @@ def staged(points):
     return steps, where
 
 
-def sources(states, follow=False):
-    """One source a core input; inputs that move from point to point follow v(index), and with follow every level
-    is a fraction of VDDA."""
+def sources(states):
+    """One source a core input; inputs that move from point to point follow v(index)."""
     lines = []
     for net in states[0]:
         values = [levels[net] for levels in states]
         if all(value == values[0] for value in values):
-            if follow and values[0]:
-                lines.append(f"e{net} {net} 0 VDDA 0 {values[0]:g}")
-            else:
-                lines.append(f"v{net} {net} 0 {values[0]:g}")
+            lines.append(f"v{net} {net} 0 {values[0]:g}")
             continue
         points = []
         for index, value in enumerate(values):
             if 0 < index < len(values) - 1 and values[index - 1] == value == values[index + 1]:
                 continue
             points += [f"{index - 0.3:g}", f"{value:g}", f"{index + 0.3:g}", f"{value:g}"]
-        level = f"pwl(v(index), {', '.join(points)})"
-        lines.append(f"b{net} {net} 0 v = {'v(VDDA) * ' if follow else ''}{level}")
+        lines.append(f"b{net} {net} 0 v = pwl(v(index), {', '.join(points)})")
     return lines
 
 
-def supply(vdd, temps):
-    """VDDA, or for passes a source that gives each pass its supply at that pass's temperature."""
-    if not isinstance(vdd, tuple):
-        return f"vdda VDDA 0 {vdd:g}"
-    (cold_temp, cold_volts), (hot_temp, hot_volts) = sorted(zip(temps, vdd))
-    return f"bvdda VDDA 0 v = temper < {(cold_temp + hot_temp) / 2:g} ? {cold_volts:g} : {hot_volts:g}"
-
-
-def netlist(states, vdd, temps, title):
+def netlist(states, vdd, title):
     """The static decks' top with one source a core input over the points of states, already resolved."""
     held = "held_p" in states[0]
     ports = [{"IOUTP": "core_p", "IOUTN": "core_n"}.get(port, port) for port in analog_ports()]
     lines = [title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
              f".include {ROOT / 'spice' / 'core.sp'}", f".include {ROOT / 'spice' / 'bectrim_analog.sp'}", ""]
-    lines += [supply(vdd, temps), "vssa VSSA 0 0", "iref IREF VSSA 20u", "rref IREF VSSA 100meg", "vclk CLK 0 0",
-              "vindex index 0 0", ""]
-    lines += sources(states, isinstance(vdd, tuple))
+    # A reference has compliance: within 4 ppm of 20 uA from 0.33 V up, where the pin sits at every corner, and no
+    # current at 0 V. An ideal source drove IREF far off wherever Newton lost the bias (design review, finding 36).
+    lines += [f"vdda VDDA 0 {vdd:g}", "vssa VSSA 0 0", "biref IREF VSSA i = 20u * tanh(v(IREF, VSSA) / 50m)",
+              "rref IREF VSSA 100meg", "vclk CLK 0 0", "vindex index 0 0", ""]
+    lines += sources(states)
     lines.append("")
     lines.append("xanalog")
     for start in range(0, len(ports), 12):
@@ -156,19 +146,16 @@ def netlist(states, vdd, temps, title):
 
 
 def columns(held):
-    names = ["i(vsense_p)", "i(vtest)"]
+    names = ["v(index)", "i(vsense_p)", "i(vtest)"]
     if held:
         names += ["i(vload_p)"] + [f"i(v.xanalog.xcore.vsense_p_{cell.name.lower()})" for cell in CELLS]
     return names
 
 
-def sweep(first, last, vdd, temps):
+def sweep(first, last, temps):
     if len(temps) == 1:
         return f"dc vindex {first} {last} 1"
     one, two = temps
-    if isinstance(vdd, tuple):
-        # passes: temperature as the outer sweep, each pass starting where the one before ended
-        return f"dc vindex {first} {last} 1 TEMP {one:g} {two:g} {two - one:g}"
     # Temperature as the inner sweep: a code's second temperature starts from its first, and only the step to the
     # next code flips a driver, so the cold curve costs a third of a sweep of its own.
     return f"dc TEMP {one:g} {two:g} {two - one:g} vindex {first} {last} 1"
@@ -179,41 +166,37 @@ def deck(states, vdd, temps, title):
     currents; where states hold the outputs, also the load's IOUTP current and each cell's."""
     shift(states, "deck")
     states = [resolved(point) for point in states]
-    lines = netlist(states, vdd, temps, title)
+    lines = netlist(states, vdd, title)
     lines += [".control", "set num_threads=1", f"option {OPTIONS} {SOLVER} temp={temps[0]:g}",
-              "set wr_singlescale", sweep(0, len(states) - 1, vdd, temps),
+              "set wr_singlescale", sweep(0, len(states) - 1, temps),
               f"wrdata points.txt {' '.join(columns('held_p' in states[0]))}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def session(decks):
     """One simulator run for decks of one make, each (states, vdd, temps, title) by name: one top and instance
-    order, read once, and a sweep of each deck's points in turn, each written to its own file. Returns the text and
-    each deck's rows of its file by point."""
+    order, read once, and a sweep of each deck's points in turn at its own supply and temperature, each written to
+    its own file. Returns the text and, for each deck, its first point index and its rows of its file by point."""
     names = list(decks)
-    points, rows, ranges = [], {}, {}
+    points, rows = [], {}
     for name in names:
         states = [resolved(point) for point in decks[name][0]]
         steps, where = staged(states)
-        ranges[name] = (len(points), len(points) + len(steps) - 1)
-        rows[name] = where
+        rows[name] = (len(points), where)
         points += steps
     makes = {"held_p" in point for point in points}
     if len(makes) != 1:
         sys.exit(f"decks {', '.join(names)} do not all hold the outputs or all leave them to the load")
     held = makes.pop()
-    passes = [name for name in names if isinstance(decks[name][1], tuple)]
-    if passes and len(names) > 1:
-        sys.exit(f"deck {passes[0]} takes its supply from the temperature and shares its run with no other deck")
     title = "bectrim static decks: " + "; ".join(decks[name][3] for name in names)
-    lines = netlist(points, decks[names[0]][1], decks[names[0]][2], title)
+    lines = netlist(points, decks[names[0]][1], title)
     lines += [".control", "set num_threads=1", "set wr_singlescale"]
     for name in names:
         _, vdd, temps, _ = decks[name]
-        lines += [f"* {name}: {decks[name][3]}", f"option {OPTIONS} {SOLVER} temp={temps[0]:g}"]
-        if not passes:
-            lines.append(f"alter vdda dc={vdd:g}")
-        lines += [sweep(*ranges[name], vdd, temps), f"wrdata {name}.txt {' '.join(columns(held))}"]
+        first, where = rows[name]
+        lines += [f"* {name}: {decks[name][3]}", f"option {OPTIONS} {SOLVER} temp={temps[0]:g}",
+                  f"alter vdda dc={vdd:g}", sweep(first, first + where[-1], temps),
+                  f"wrdata {name}.txt {' '.join(columns(held))}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", rows
 
@@ -244,54 +227,55 @@ def checked(folder, process):
         sys.exit(f"ngspice found no true operating point in {folder}")
 
 
-def read(path, where, vdd, temps):
-    """The written currents of the points at where, one tuple a point for each temperature."""
+def read(path, first, where, temps):
+    """The written currents of the points at where, one tuple a point for each temperature. Each row holds the
+    sweep's scale, v(index) and the currents; a file whose indices are not the deck's own, first to its last point
+    in order at each temperature, is another deck's or a broken run's."""
     if not path.exists():
         sys.exit(f"no output {path}")
-    rows = [row.split() for row in path.read_text().splitlines() if row.strip()]
+    try:
+        rows = [[float(value) for value in row.split()] for row in path.read_text().splitlines() if row.strip()]
+    except ValueError:
+        sys.exit(f"{path}: unreadable")
+    if not all(math.isfinite(value) for row in rows for value in row):
+        sys.exit(f"{path}: a value is not finite")
     count = where[-1] + 1
     width = len(rows[0]) if rows else 0
-    if len(rows) != count * len(temps) or width < 3 or any(len(row) != width for row in rows):
+    if len(rows) != count * len(temps) or width < 4 or any(len(row) != width for row in rows):
         sys.exit(f"{path}: {len(rows)} points, expected {count * len(temps)} of equal columns")
     currents = {}
     for index, temp in enumerate(temps):
-        if isinstance(vdd, tuple):
-            block = rows[index * count:(index + 1) * count]
-            steps = [float(row[0]) for row in block]
-            if any(abs(b - a - 1) > 1e-6 for a, b in zip(steps, steps[1:])):
-                sys.exit(f"{path}: pass {index + 1} is not one point after another")
-        else:
-            block = rows[index::len(temps)]
-            if len(temps) > 1 and any(abs(float(row[0]) - temp) > 1e-6 for row in block):
-                sys.exit(f"{path}: points out of temperature order")
-        currents[temp] = [tuple(float(value) for value in block[point][1:]) for point in where]
+        block = rows[index::len(temps)]
+        if any(abs(row[1] - (first + step)) > 1e-6 for step, row in enumerate(block)):
+            sys.exit(f"{path}: point indices are not {first} to {first + count - 1} in order")
+        if len(temps) > 1 and any(abs(row[0] - temp) > 1e-6 for row in block):
+            sys.exit(f"{path}: points out of temperature order")
+        currents[temp] = [tuple(block[point][2:]) for point in where]
     return currents
 
 
 def simulate(decks, together=False):
-    """Runs the named decks, each (states, vdd, temps, title), and returns their currents by temperature. Two
-    temperatures sweep each point at both, at one supply; with one supply a temperature, the deck is two passes,
-    one at each supply and temperature, its states made at a supply of 1 V. Decks of one make share one simulator
-    run, or with together each deck runs in its own process, all at once."""
+    """Runs the named decks, each (states, vdd, temps, title), and returns their currents by temperature; two
+    temperatures sweep each point at both. Decks of one make share one simulator run, or with together each deck
+    runs in its own process, all at once."""
     shift([point for arguments in decks.values() for point in arguments[0]], next(iter(decks)))
     if together:
         started = {}
         for name, arguments in decks.items():
             text, rows = session({name: arguments})
-            started[name] = (start(text, name), rows[name], arguments)
+            started[name] = (start(text, name), rows[name], arguments[2])
         for (folder, process), _, _ in started.values():
             checked(folder, process)
-        return {name: read(folder / f"{name}.txt", rows, arguments[1], arguments[2])
-                for name, ((folder, _), rows, arguments) in started.items()}
+        return {name: read(folder / f"{name}.txt", *rows, temps)
+                for name, ((folder, _), rows, temps) in started.items()}
     # sign-off already spreads runs over the cores, so in CI a second process here only slows every run
     runs = {}
     for name, arguments in decks.items():
-        key = name if isinstance(arguments[1], tuple) else "held_p" in arguments[0][0]
-        runs.setdefault(key, {})[name] = arguments
+        runs.setdefault("held_p" in arguments[0][0], {})[name] = arguments
     result = {}
     for group in runs.values():
         text, rows = session(group)
         folder, process = start(text, "+".join(group))
         checked(folder, process)
-        result |= {name: read(folder / f"{name}.txt", rows[name], *group[name][1:3]) for name in group}
+        result |= {name: read(folder / f"{name}.txt", *rows[name], group[name][2]) for name in group}
     return result

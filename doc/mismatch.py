@@ -8,8 +8,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from tester import load_readings, trim_reach  # noqa: E402
 
 FIGURES = {"linearity": ["inl_before_lsb", "inl_after_lsb", "inl_drift_lsb", "trim_worst_cell_lsb"],
-           "testmode": ["read_error_pct"], "disturbance": ["rejection_db"]}
-WORST_IS_LEAST = {"rejection_db"}
+           "testmode": ["read_error_pct"], "disturbance": ["rejection_db"],
+           "model": ["sfdr_dbc", "inl_agreement_lsb"]}
+WORST_IS_LEAST = {"rejection_db", "sfdr_dbc"}
+# only tt draws the untrimmed curve
+TT_ONLY = {"inl_before_lsb"}
 RUN = re.compile(r"(?P<corner>\w+?)_sample_(?P<sample>\d+)$")
 LINE = re.compile(r"^(\w+) = (\S+)$")
 
@@ -48,10 +51,10 @@ def main(spec):
             values = {sample: figures(folder) for sample, folder in sorted(samples.items())}
             for name in names:
                 got = {sample: figure[name] for sample, figure in values.items() if name in figure}
-                if not got:
+                if not got and name in TT_ONLY and corner != "tt":
                     continue
                 if len(got) != len(values):
-                    sys.exit(f"{bench} at {corner}: {name} missing in some runs")
+                    sys.exit(f"{bench} at {corner}: {name} missing in {len(values) - len(got)} of {len(values)} runs")
                 pick = min if name in WORST_IS_LEAST else max
                 worst = pick(got, key=got.get)
                 print(f"| {bench} | {name} | {corner} | {len(got)} | {min(got.values()):.4f} | "
