@@ -25,7 +25,7 @@ module model_bench;
   function automatic logic [18:0] thermometer(int code);
     logic [18:0] value;
     value[3:0] = code[3:0];
-    for (int k = 0; k < 15; k++) value[4 + k] = code[7:4] > k;
+    value[18:4] = (15'd1 << code[7:4]) - 15'd1;
     return value;
   endfunction
 

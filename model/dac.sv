@@ -46,6 +46,14 @@ module dac_model #(
   logic [CELLS-1:0] previous = '0;
   bit unknown = 1;
 
+  // each cell's current and its shares of the outputs, computed again only when one of their inputs changes
+  real current [CELLS];
+  real share_p [CELLS];
+  real share_n [CELLS];
+  real share_test [CELLS];
+  real share_conductance_p [CELLS];
+  real share_conductance_n [CELLS];
+
   function automatic int first_bit(int index);
     return index < 4 ? (1 << (index + 1)) - 2 : 30 + 8 * (index - 4);
   endfunction
@@ -76,6 +84,8 @@ module dac_model #(
     path = PARAMETERS;
     void'($value$plusargs("dac_parameters=%s", path));
     if (path != "") read_parameters(path);
+    // the inputs may have been taken in before the file was read
+    measure();
     // loads alone until the first input event
     source_p = 0.0;
     source_n = 0.0;
@@ -116,66 +126,96 @@ module dac_model #(
   endtask
 
   // Between events each output is one RC node fed by linear sources, so its voltage and its time integral
-  // advance exactly.
+  // advance exactly. The two outputs are written out, as a task call costs Icarus more than their arithmetic.
   task automatic advance();
-    real seconds = ($realtime - last) * 1e-12;
+    realtime now = $realtime;
+    real seconds = (now - last) * 1e-12;
+    real final_volts, tau, decay;
     if (seconds > 0.0) begin
-      relax(volts_p, area_p, source_p, conductance_sum_p, capacitance_p, seconds);
-      relax(volts_n, area_n, source_n, conductance_sum_n, capacitance_n, seconds);
+      final_volts = source_p / conductance_sum_p;
+      tau = capacitance_p / conductance_sum_p;
+      decay = $exp(-seconds / tau);
+      area_p += final_volts * seconds + (volts_p - final_volts) * tau * (1.0 - decay);
+      volts_p = final_volts + (volts_p - final_volts) * decay;
+      final_volts = source_n / conductance_sum_n;
+      tau = capacitance_n / conductance_sum_n;
+      decay = $exp(-seconds / tau);
+      area_n += final_volts * seconds + (volts_n - final_volts) * tau * (1.0 - decay);
+      volts_n = final_volts + (volts_n - final_volts) * decay;
     end
-    last = $realtime;
+    last = now;
   endtask
 
-  task automatic relax(inout real volts, inout real area, input real source, input real conductance_sum,
-                       input real capacitance, input real seconds);
-    real final_volts = source / conductance_sum;
-    real tau = capacitance / conductance_sum;
-    real decay = $exp(-seconds / tau);
-    area += final_volts * seconds + (volts - final_volts) * tau * (1.0 - decay);
-    volts = final_volts + (volts - final_volts) * decay;
+  // every cell's current and shares, after a change of the selection, the parameters or the test mode
+  task automatic measure();
+    for (int index = 0; index < CELLS; index++) begin
+      current[index] = cell_current(index) + conductance[index] * reference_volts;
+      route(index);
+    end
   endtask
 
   // each cell's current divides equally among the switches that are on
-  task automatic collect();
-    source_p = 0.0;
-    source_n = 0.0;
-    conductance_sum_p = 1.0 / resistance_p;
-    conductance_sum_n = 1.0 / resistance_n;
-    test_current = 0.0;
-    for (int index = 0; index < CELLS; index++) begin
-      real to_p = !tm && steer[index];
-      real to_n = !tm && !steer[index];
-      real to_test = !tstb[index];
-      real to_dump = !prkb[index];
-      real paths = to_p + to_n + to_test + to_dump;
-      real current = cell_current(index) + conductance[index] * reference_volts;
-      if (paths > 0.0) begin
-        source_p += to_p / paths * current;
-        source_n += to_n / paths * current;
-        conductance_sum_p += to_p / paths * conductance[index];
-        conductance_sum_n += to_n / paths * conductance[index];
-        test_current += to_test / paths * (current - conductance[index] * test_volts);
-      end
+  task automatic route(int index);
+    real to_p = !tm && steer[index];
+    real to_n = !tm && !steer[index];
+    real to_test = !tstb[index];
+    real to_dump = !prkb[index];
+    real paths = to_p + to_n + to_test + to_dump;
+    share_p[index] = 0.0;
+    share_n[index] = 0.0;
+    share_conductance_p[index] = 0.0;
+    share_conductance_n[index] = 0.0;
+    share_test[index] = 0.0;
+    if (paths > 0.0) begin
+      share_p[index] = to_p / paths * current[index];
+      share_n[index] = to_n / paths * current[index];
+      share_conductance_p[index] = to_p / paths * conductance[index];
+      share_conductance_n[index] = to_n / paths * conductance[index];
+      share_test[index] = to_test / paths * (current[index] - conductance[index] * test_volts);
     end
   endtask
 
-  // drivers, transparent while CLK is low
+  // The sums are written out in cell order, as a loop over the cells costs Icarus several times the additions.
+  `define over_cells(start, values) (start + values[0] + values[1] + values[2] + values[3] + values[4] + values[5] \
+    + values[6] + values[7] + values[8] + values[9] + values[10] + values[11] + values[12] + values[13] + values[14] \
+    + values[15] + values[16] + values[17] + values[18])
+
+  task automatic collect();
+    source_p = `over_cells(0.0, share_p);
+    source_n = `over_cells(0.0, share_n);
+    conductance_sum_p = `over_cells(1.0 / resistance_p, share_conductance_p);
+    conductance_sum_n = `over_cells(1.0 / resistance_n, share_conductance_n);
+    test_current = `over_cells(0.0, share_test);
+  endtask
+
+  `undef over_cells
+
+  // drivers, transparent while CLK is low, and the charge of a switching edge, which lands on both outputs at the
+  // cell's switching instant
   for (genvar index = 0; index < CELLS; index++) begin : driver
     always @(CLK or \cell [index])
       if (CLK === 1'b0) steer[index] <= #((\cell [index] ? delay_p[index] : delay_n[index]) * 1e12) \cell [index];
-  end
 
-  // the charge of a switching edge lands on both outputs at the cell's switching instant
-  always @(steer or tm or sel or tstb or prkb) begin
-    advance();
-    for (int index = 0; index < CELLS; index++)
+    always @(steer[index]) begin
+      advance();
       if (steer[index] !== previous[index]) begin
         if (tm === 1'b0) begin
           volts_p += (steer[index] ? charge_on[index] : charge_off[index]) / capacitance_p;
           volts_n += (steer[index] ? charge_off[index] : charge_on[index]) / capacitance_n;
         end
         previous[index] = steer[index];
+        route(index);
       end
+      unknown = $isunknown({steer, tm, sel, tstb, prkb});
+      collect();
+      publish();
+    end
+  end
+
+  // test mode and selection
+  always @(tm or sel or tstb or prkb) begin
+    advance();
+    measure();
     unknown = $isunknown({steer, tm, sel, tstb, prkb});
     collect();
     publish();

@@ -45,6 +45,38 @@ def test_ideal_units_without_a_parameter_file(bench):
     assert differential[2 * POINTS - 1] == pytest.approx(-0.204, abs=1e-6)
 
 
+def on_cells(code):
+    """The cells that code steers to IOUTP: the binary ones by its low bits, then its high bits' count of unary ones."""
+    return [index for index in range(4) if code >> index & 1] + list(range(4, 4 + (code >> 4)))
+
+
+WEIGHTS = [1, 2, 4, 8] + [16] * 15
+
+
+def test_every_code_settles_at_its_weight(bench):
+    codes = list(range(256))
+    _, ioutp = play(bench, codes)
+    settled = [ioutp[update * POINTS + POINTS - 1] for update in range(256)]
+    expected = [sum(WEIGHTS[index] for index in on_cells(code)) * 2e-6 * 400 for code in codes]
+    assert settled == pytest.approx(expected, abs=1e-7)
+
+
+def test_each_cell_conductance_loads_its_output(bench):
+    # each cell its own conductance, so that a cell left out of a sum shows
+    conductance = [(1 + index) * 1e-9 for index in range(19)]
+    parameters = "".join(f"conductance {index} {value!r}\n" for index, value in enumerate(conductance))
+    codes = [255, 0, 128, 5, 90]
+    differential, ioutp = play(bench, codes, parameters)
+    for update, code in enumerate(codes):
+        volts = []
+        for cells in (on_cells(code), [index for index in range(19) if index not in on_cells(code)]):
+            current = sum(WEIGHTS[index] * 2e-6 + conductance[index] * 0.1 for index in cells)
+            volts.append(current / (1 / 400 + sum(conductance[index] for index in cells)))
+        last = update * POINTS + POINTS - 1
+        assert ioutp[last] == pytest.approx(volts[0], abs=1e-7)
+        assert ioutp[last] - differential[last] == pytest.approx(volts[1], abs=1e-7)
+
+
 def test_a_unit_and_a_late_cell_move_the_output(bench):
     # U1 takes sel30..37, and sel30 is on at reset
     parameters = "unit 30 3e-06\ndelay_p 4 5e-09\ndelay_n 4 5e-09\n"

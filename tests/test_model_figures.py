@@ -1,3 +1,4 @@
+import ast
 import math
 import sys
 from itertools import combinations
@@ -21,7 +22,6 @@ FC = 1e15
 UA = 1e6
 UNIT = 2e-6
 EDGES = (1.5 * NS, 6.5 * NS)
-WINDOW = (-0.5 * NS, 3.8 * NS)
 TIME = numpy.arange(0, 10501) * PS
 VDD = 1.2
 # clock crossings of VDD / 2 in the middle of each 0.2 ns fall
@@ -30,6 +30,17 @@ RAMP = 40 * PS
 OUTPUT_PF = 2.25
 SWING = 0.2
 DIP = 0.004
+
+
+def bench_constant(name):
+    """A constant of the model bench, read from its source, as importing the bench runs it."""
+    for node in ast.parse((ROOT / "benches" / "model.py").read_text()).body:
+        if isinstance(node, ast.Assign) and [getattr(target, "id", None) for target in node.targets] == [name]:
+            return ast.literal_eval(node.value)
+    raise LookupError(f"benches/model.py sets no {name}")
+
+
+WINDOW = bench_constant("WINDOW")
 
 
 def pwl(points):
@@ -44,35 +55,40 @@ def triangle(centre, width, area):
 
 def cell_timing(index):
     """Gate crossing and switching instant of cell index after each clock crossing, how far IOUTP's current
-    passes its midpoint before the instant and IOUTN's after it, and the extra charge that lands on each output:
-    each cell its own, the rising and falling edges apart."""
+    passes its midpoint before the instant and IOUTN's after it, the extra charge that lands on each output after
+    the instant and the charge that moves in each output 0.3 ns before the clock crossing: each cell its own, the
+    rising and falling edges apart."""
     gates = ((40 + index) * PS, (90 - 2 * index) * PS)
     instants = ((100 + 3 * index) * PS, (150 - index) * PS)
     apart = (5 + index) * PS
     extra_p = ((1 + 0.1 * index) / FC, (-0.5 - 0.05 * index) / FC)
     extra_n = ((-0.3 - 0.02 * index) / FC, (0.7 + 0.03 * index) / FC)
-    return gates, instants, apart, extra_p, extra_n
+    before_p = ((0.4 + 0.02 * index) / FC, (-0.25 - 0.01 * index) / FC)
+    before_n = ((-0.2 - 0.03 * index) / FC, (0.35 + 0.02 * index) / FC)
+    return gates, instants, apart, extra_p, extra_n, before_p, before_n
 
 
 def charges(index):
     """Each output's charge beyond a clean step at the instant: an early rise of IOUTP's current and a late fall
     of IOUTN's each add the cell's current over their distance from the instant, and take it away at the
-    falling edge."""
-    _, _, apart, extra_p, extra_n = cell_timing(index)
+    falling edge; the charge before the clock crossing counts too."""
+    _, _, apart, extra_p, extra_n, before_p, before_n = cell_timing(index)
     moved = CELLS[index].weight * UNIT * apart
-    return (extra_p[0] + moved, extra_p[1] - moved), (extra_n[0] + moved, extra_n[1] - moved)
+    return ((before_p[0] + extra_p[0] + moved, before_p[1] + extra_p[1] - moved),
+            (before_n[0] + extra_n[0] + moved, before_n[1] + extra_n[1] - moved))
 
 
 def waves():
     """Both full-scale edges: gp - gn falls through zero at the rising edge and rises at the falling one, each
-    cell's currents swap around its instant with a linear ramp centred there, and extra charge lands after it."""
+    cell's currents swap around its instant with a linear ramp centred there, and extra charge lands after it and
+    0.3 ns before the clock crossing, where the drivers' transistors move before CLK reaches mid-swing."""
     result = {"time": TIME}
     result["clock"] = pwl([(0, 0), (0.2 * NS, 0), (0.4 * NS, VDD), (1.5 * NS, VDD), (1.7 * NS, 0), (5.5 * NS, 0),
                            (5.7 * NS, VDD), (6.5 * NS, VDD), (6.7 * NS, 0), (TIME[-1], 0)])
     total = numpy.zeros_like(TIME)
     for index, cell in enumerate(CELLS):
         name = cell.name.lower()
-        gates, instants, apart, extra_p, extra_n = cell_timing(index)
+        gates, instants, apart, extra_p, extra_n, before_p, before_n = cell_timing(index)
         rise, fall = CLOCKS[0] + gates[0], CLOCKS[1] + gates[1]
         result[f"gp_{name}"] = pwl([(0, VDD), (rise - 20 * PS, VDD), (rise + 20 * PS, 0), (fall - 20 * PS, 0),
                                     (fall + 20 * PS, VDD), (TIME[-1], VDD)])
@@ -82,10 +98,11 @@ def waves():
         early, late = [pwl([(0, 0), (on + shift - RAMP / 2, 0), (on + shift + RAMP / 2, current),
                             (off + shift - RAMP / 2, current), (off + shift + RAMP / 2, 0), (TIME[-1], 0)])
                        for shift in (-apart, apart)]
-        result[f"p_{name}"] = early + triangle(on + 0.3 * NS, 0.2 * NS, extra_p[0]) + triangle(
-            off + 0.3 * NS, 0.2 * NS, extra_p[1])
-        result[f"n_{name}"] = current - late + triangle(on + 0.3 * NS, 0.2 * NS, extra_n[0]) + triangle(
-            off + 0.3 * NS, 0.2 * NS, extra_n[1])
+        centres = (on + 0.3 * NS, off + 0.3 * NS, CLOCKS[0] - 0.3 * NS, CLOCKS[1] - 0.3 * NS)
+        triangles_p = zip(centres, extra_p + before_p)
+        triangles_n = zip(centres, extra_n + before_n)
+        result[f"p_{name}"] = early + sum(triangle(centre, 0.2 * NS, charge) for centre, charge in triangles_p)
+        result[f"n_{name}"] = current - late + sum(triangle(centre, 0.2 * NS, charge) for centre, charge in triangles_n)
         total = total + result[f"p_{name}"]
     # IOUTP dips right after the rising edge, then climbs to full scale, and falls after the falling edge
     first, second = CLOCKS
