@@ -37,8 +37,8 @@ def cell(name, selection, supply, test):
 def deck(selections, supply, test, analysis):
     lines = ["bectrim disturbance of two unary cells", f".include {os.environ['SIGNOFF_HEADER']}",
              f".include {os.environ['SIGNOFF_NETLIST']}", "",
-             f"vdda VDDA 0 {supply:g}", "vssa VSSA 0 0", "iref IREF VSSA 20u", "rref IREF VSSA 100meg",
-             "cref IREF VSSA 2p",
+             f"vdda VDDA 0 {supply:g}", "vssa VSSA 0 0", "biref IREF VSSA i = 20u * tanh(v(IREF, VSSA) / 50m)",
+             "rref IREF VSSA 100meg", "cref IREF VSSA 2p",
              "xbias VDDA VSSA IREF vbu vbc bias",
              "* disturbance coupled onto the shared unit gate bias",
              "vdisturb disturb 0 dc 0 ac 1", "cdisturb disturb vbu 10f", ""]

@@ -11,32 +11,34 @@ vdda VDDA 0 {vdd}
 vssa VSSA 0 0
 vddd VDDD 0 {vddd}
 vssd VSSD 0 0
-iref IREF VSSA 20u
+biref IREF VSSA i = 20u * tanh(v(IREF, VSSA) / 50m)
 rref IREF VSSA 100meg
 cref IREF VSSA 2p   $ pad and wiring of the reference pin
 
 * clock, reset and code through 50 ohm with 0.2 ns edges
 * Reset and each code change with a falling clock edge, 10 ns ahead of the rising edge that registers
-* them, so that their ramps fall in the time steps that the clock edge takes anyway.
-vclock clock_source 0 pulse(0 {vddd} 0 0.2n 0.2n 9.8n 20n)
+* them, so that their ramps fall in the time steps that the clock edge takes anyway. The clock starts
+* low, so that the operating point holds code 0 through open drivers, and reset and the first code
+* change at the start, where the steps are small anyway.
+vclock clock_source 0 pulse(0 {vddd} 10n 0.2n 0.2n 9.8n 20n)
 rclock clock_source CLK 50
-vreset reset_source 0 pwl(0 0 10n 0 10.2n {vddd})
+vreset reset_source 0 pwl(0 0 0.2n {vddd})
 rreset reset_source RST_N 50
-vcode0 code_source0 0 pwl(0 0 10n 0 10.2n {vddd} 30n {vddd} 30.2n 0 50n 0 50.2n {vddd} 70n {vddd} 70.2n 0 90n 0 90.2n {vddd} 110n {vddd} 110.2n 0 130n 0 130.2n {vddd} 150n {vddd} 150.2n 0 170n 0 170.2n {vddd} 190n {vddd} 190.2n 0 210n 0 210.2n {vddd} 230n {vddd} 230.2n 0 250n 0 250.2n {vddd} 270n {vddd} 270.2n 0 290n 0 290.2n {vddd} 310n {vddd} 310.2n 0 350n 0 350.2n {vddd} 370n {vddd} 370.2n 0)
+vcode0 code_source0 0 pwl(0 0 0.2n {vddd} 20n {vddd} 20.2n 0 40n 0 40.2n {vddd} 60n {vddd} 60.2n 0 80n 0 80.2n {vddd} 100n {vddd} 100.2n 0 120n 0 120.2n {vddd} 140n {vddd} 140.2n 0 160n 0 160.2n {vddd} 180n {vddd} 180.2n 0 200n 0 200.2n {vddd} 220n {vddd} 220.2n 0 240n 0 240.2n {vddd} 260n {vddd} 260.2n 0 280n 0 280.2n {vddd} 300n {vddd} 300.2n 0 340n 0 340.2n {vddd} 360n {vddd} 360.2n 0)
 rcode0 code_source0 D0 50
-vcode1 code_source1 0 pwl(0 0 10n 0 10.2n {vddd} 30n {vddd} 30.2n 0 70n 0 70.2n {vddd} 110n {vddd} 110.2n 0 130n 0 130.2n {vddd} 150n {vddd} 150.2n 0 170n 0 170.2n {vddd} 190n {vddd} 190.2n 0 210n 0 210.2n {vddd} 230n {vddd} 230.2n 0 250n 0 250.2n {vddd} 270n {vddd} 270.2n 0 290n 0 290.2n {vddd} 310n {vddd} 310.2n 0 330n 0 330.2n {vddd} 370n {vddd} 370.2n 0)
+vcode1 code_source1 0 pwl(0 0 0.2n {vddd} 20n {vddd} 20.2n 0 60n 0 60.2n {vddd} 100n {vddd} 100.2n 0 120n 0 120.2n {vddd} 140n {vddd} 140.2n 0 160n 0 160.2n {vddd} 180n {vddd} 180.2n 0 200n 0 200.2n {vddd} 220n {vddd} 220.2n 0 240n 0 240.2n {vddd} 260n {vddd} 260.2n 0 280n 0 280.2n {vddd} 300n {vddd} 300.2n 0 320n 0 320.2n {vddd} 360n {vddd} 360.2n 0)
 rcode1 code_source1 D1 50
-vcode2 code_source2 0 pwl(0 0 10n 0 10.2n {vddd} 30n {vddd} 30.2n 0 110n 0 110.2n {vddd} 150n {vddd} 150.2n 0 170n 0 170.2n {vddd} 190n {vddd} 190.2n 0 210n 0 210.2n {vddd} 230n {vddd} 230.2n 0 250n 0 250.2n {vddd} 270n {vddd} 270.2n 0 290n 0 290.2n {vddd} 310n {vddd} 310.2n 0 330n 0 330.2n {vddd} 370n {vddd} 370.2n 0)
+vcode2 code_source2 0 pwl(0 0 0.2n {vddd} 20n {vddd} 20.2n 0 100n 0 100.2n {vddd} 140n {vddd} 140.2n 0 160n 0 160.2n {vddd} 180n {vddd} 180.2n 0 200n 0 200.2n {vddd} 220n {vddd} 220.2n 0 240n 0 240.2n {vddd} 260n {vddd} 260.2n 0 280n 0 280.2n {vddd} 300n {vddd} 300.2n 0 320n 0 320.2n {vddd} 360n {vddd} 360.2n 0)
 rcode2 code_source2 D2 50
-vcode3 code_source3 0 pwl(0 0 10n 0 10.2n {vddd} 30n {vddd} 30.2n 0 150n 0 150.2n {vddd} 190n {vddd} 190.2n 0 210n 0 210.2n {vddd} 230n {vddd} 230.2n 0 250n 0 250.2n {vddd} 270n {vddd} 270.2n 0 290n 0 290.2n {vddd} 310n {vddd} 310.2n 0 330n 0 330.2n {vddd} 370n {vddd} 370.2n 0)
+vcode3 code_source3 0 pwl(0 0 0.2n {vddd} 20n {vddd} 20.2n 0 140n 0 140.2n {vddd} 180n {vddd} 180.2n 0 200n 0 200.2n {vddd} 220n {vddd} 220.2n 0 240n 0 240.2n {vddd} 260n {vddd} 260.2n 0 280n 0 280.2n {vddd} 300n {vddd} 300.2n 0 320n 0 320.2n {vddd} 360n {vddd} 360.2n 0)
 rcode3 code_source3 D3 50
-vcode4 code_source4 0 pwl(0 0 10n 0 10.2n {vddd} 30n {vddd} 30.2n 0 190n 0 190.2n {vddd} 230n {vddd} 230.2n 0 250n 0 250.2n {vddd} 270n {vddd} 270.2n 0 290n 0 290.2n {vddd} 310n {vddd} 310.2n 0 330n 0 330.2n {vddd} 370n {vddd} 370.2n 0)
+vcode4 code_source4 0 pwl(0 0 0.2n {vddd} 20n {vddd} 20.2n 0 180n 0 180.2n {vddd} 220n {vddd} 220.2n 0 240n 0 240.2n {vddd} 260n {vddd} 260.2n 0 280n 0 280.2n {vddd} 300n {vddd} 300.2n 0 320n 0 320.2n {vddd} 360n {vddd} 360.2n 0)
 rcode4 code_source4 D4 50
-vcode5 code_source5 0 pwl(0 0 10n 0 10.2n {vddd} 30n {vddd} 30.2n 0 230n 0 230.2n {vddd} 270n {vddd} 270.2n 0 290n 0 290.2n {vddd} 310n {vddd} 310.2n 0 330n 0 330.2n {vddd} 370n {vddd} 370.2n 0)
+vcode5 code_source5 0 pwl(0 0 0.2n {vddd} 20n {vddd} 20.2n 0 220n 0 220.2n {vddd} 260n {vddd} 260.2n 0 280n 0 280.2n {vddd} 300n {vddd} 300.2n 0 320n 0 320.2n {vddd} 360n {vddd} 360.2n 0)
 rcode5 code_source5 D5 50
-vcode6 code_source6 0 pwl(0 0 10n 0 10.2n {vddd} 30n {vddd} 30.2n 0 270n 0 270.2n {vddd} 310n {vddd} 310.2n 0 330n 0 330.2n {vddd} 370n {vddd} 370.2n 0)
+vcode6 code_source6 0 pwl(0 0 0.2n {vddd} 20n {vddd} 20.2n 0 260n 0 260.2n {vddd} 300n {vddd} 300.2n 0 320n 0 320.2n {vddd} 360n {vddd} 360.2n 0)
 rcode6 code_source6 D6 50
-vcode7 code_source7 0 pwl(0 0 10n 0 10.2n {vddd} 30n {vddd} 30.2n 0 310n 0 310.2n {vddd} 370n {vddd} 370.2n 0)
+vcode7 code_source7 0 pwl(0 0 0.2n {vddd} 20n {vddd} 20.2n 0 300n 0 300.2n {vddd} 360n {vddd} 360.2n 0)
 rcode7 code_source7 D7 50
 
 xbectrim
@@ -83,31 +85,33 @@ vdump DUMP VSSA 0
 
 .control
 set num_threads=1
-* KLU needs pivrel 0.1 to find this netlist's operating point; at its default it finds none
-option method=gear reltol=1e-4 klu pivrel=0.1
+* KLU needs pivrel 0.1 to find this netlist's operating point; at its default it finds none, nor at 1e-3
+* Each code is read settled, so the truncation error may be looser than the defaults: chgtol 1e-13 and
+* trtol 14 move no read by more than 0.0002 LSB and U8's gate crossing by about 5 mV and 10 ps.
+option method=gear reltol=1e-4 klu pivrel=0.1 chgtol=1e-13 trtol=14
 save i(vsense_p)
-tran 0.1n 410n 0 2n
+tran 0.1n 400n 0 2n
 * each code is read 1 ns before the falling edge that ends its update
-meas tran current0 find i(vsense_p) at=29n
-meas tran current1 find i(vsense_p) at=49n
-meas tran current2 find i(vsense_p) at=69n
-meas tran current3 find i(vsense_p) at=89n
-meas tran current4 find i(vsense_p) at=109n
-meas tran current5 find i(vsense_p) at=129n
-meas tran current6 find i(vsense_p) at=149n
-meas tran current7 find i(vsense_p) at=169n
-meas tran current8 find i(vsense_p) at=189n
-meas tran current9 find i(vsense_p) at=209n
-meas tran current10 find i(vsense_p) at=229n
-meas tran current11 find i(vsense_p) at=249n
-meas tran current12 find i(vsense_p) at=269n
-meas tran current13 find i(vsense_p) at=289n
-meas tran current14 find i(vsense_p) at=309n
-meas tran current15 find i(vsense_p) at=329n
-meas tran current16 find i(vsense_p) at=349n
-meas tran current17 find i(vsense_p) at=369n
-meas tran current18 find i(vsense_p) at=389n
-meas tran current19 find i(vsense_p) at=409n
+meas tran current0 find i(vsense_p) at=19n
+meas tran current1 find i(vsense_p) at=39n
+meas tran current2 find i(vsense_p) at=59n
+meas tran current3 find i(vsense_p) at=79n
+meas tran current4 find i(vsense_p) at=99n
+meas tran current5 find i(vsense_p) at=119n
+meas tran current6 find i(vsense_p) at=139n
+meas tran current7 find i(vsense_p) at=159n
+meas tran current8 find i(vsense_p) at=179n
+meas tran current9 find i(vsense_p) at=199n
+meas tran current10 find i(vsense_p) at=219n
+meas tran current11 find i(vsense_p) at=239n
+meas tran current12 find i(vsense_p) at=259n
+meas tran current13 find i(vsense_p) at=279n
+meas tran current14 find i(vsense_p) at=299n
+meas tran current15 find i(vsense_p) at=319n
+meas tran current16 find i(vsense_p) at=339n
+meas tran current17 find i(vsense_p) at=359n
+meas tran current18 find i(vsense_p) at=379n
+meas tran current19 find i(vsense_p) at=399n
 let lsb = (current1 - current0) / 255
 let worst = 0
 let error = abs(current0 - current0 - 0 * lsb) / lsb

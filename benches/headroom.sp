@@ -6,7 +6,7 @@ bectrim headroom at full scale
 
 vdda VDDA 0 {vdd}
 vssa VSSA 0 0
-iref IREF VSSA 20u
+biref IREF VSSA i = 20u * tanh(v(IREF, VSSA) / 50m)
 rref IREF VSSA 100meg
 vclk CLK 0 0
 

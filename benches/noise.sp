@@ -6,6 +6,7 @@ bectrim output noise at mid-scale
 
 vdda VDDA 0 {vdd}
 vssa VSSA 0 0
+* .noise needs an independent source as its input, so this bench keeps the ideal reference
 iref IREF VSSA 20u ac 1
 rref IREF VSSA 100meg
 cref IREF VSSA 2p

@@ -11,32 +11,37 @@ vdda VDDA 0 {vdd}
 vssa VSSA 0 0
 vddd VDDD 0 {vddd}
 vssd VSSD 0 0
-iref IREF VSSA 20u
+biref IREF VSSA i = 20u * tanh(v(IREF, VSSA) / 50m)
 rref IREF VSSA 100meg
 cref IREF VSSA 2p   $ pad and wiring of the reference pin
 
 * clock, reset and code through 50 ohm with 0.2 ns edges
 * Reset and each code change with a falling clock edge, 10 ns ahead of the rising edge that registers
-* them, so that their ramps fall in the time steps that the clock edge takes anyway.
-vclock clock_source 0 pulse(0 {vddd} 0 0.2n 0.2n 9.8n 20n)
+* them, so that their ramps fall in the time steps that the clock edge takes anyway. The clock starts
+* low, so that the operating point holds code 0 through open drivers, and reset and the first code
+* change at the start, where the steps are small anyway.
+* The codes are one cycle of a full-scale sine in four updates, 12.5 MHz. Three cycles in 16 updates
+* drew 0.09 % less at the slow corner and took three times as long; their datapath part read 7 % more,
+* from more bit changes an update.
+vclock clock_source 0 pulse(0 {vddd} 10n 0.2n 0.2n 9.8n 20n)
 rclock clock_source CLK 50
-vreset reset_source 0 pwl(0 0 10n 0 10.2n {vddd})
+vreset reset_source 0 pwl(0 0 0.2n {vddd})
 rreset reset_source RST_N 50
-vcode0 code_source0 0 pwl(0 0 30n 0 30.2n {vddd} 50n {vddd} 50.2n 0 70n 0 70.2n {vddd} 90n {vddd} 90.2n 0 110n 0 110.2n {vddd} 130n {vddd} 130.2n 0 150n 0 150.2n {vddd} 170n {vddd} 170.2n 0 210n 0 210.2n {vddd} 230n {vddd} 230.2n 0 250n 0 250.2n {vddd} 270n {vddd} 270.2n 0 290n 0 290.2n {vddd} 310n {vddd} 310.2n 0)
+vcode0 code_source0 0 pwl(0 0 20n 0 20.2n {vddd} 40n {vddd} 40.2n 0)
 rcode0 code_source0 D0 50
-vcode1 code_source1 0 pwl(0 0 50n 0 50.2n {vddd} 90n {vddd} 90.2n 0 110n 0 110.2n {vddd} 150n {vddd} 150.2n 0 190n 0 190.2n {vddd} 210n {vddd} 210.2n 0 250n 0 250.2n {vddd} 270n {vddd} 270.2n 0 310n 0 310.2n {vddd})
+vcode1 code_source1 0 pwl(0 0 20n 0 20.2n {vddd} 40n {vddd} 40.2n 0)
 rcode1 code_source1 D1 50
-vcode2 code_source2 0 pwl(0 0 30n 0 30.2n {vddd} 50n {vddd} 50.2n 0 70n 0 70.2n {vddd} 90n {vddd} 90.2n 0 110n 0 110.2n {vddd} 130n {vddd} 130.2n 0 150n 0 150.2n {vddd} 170n {vddd} 170.2n 0 210n 0 210.2n {vddd} 230n {vddd} 230.2n 0 250n 0 250.2n {vddd} 270n {vddd} 270.2n 0 290n 0 290.2n {vddd} 310n {vddd} 310.2n 0)
+vcode2 code_source2 0 pwl(0 0 20n 0 20.2n {vddd} 40n {vddd} 40.2n 0)
 rcode2 code_source2 D2 50
-vcode3 code_source3 0 pwl(0 0 50n 0 50.2n {vddd} 90n {vddd} 90.2n 0 110n 0 110.2n {vddd} 150n {vddd} 150.2n 0 190n 0 190.2n {vddd} 210n {vddd} 210.2n 0 250n 0 250.2n {vddd} 270n {vddd} 270.2n 0 310n 0 310.2n {vddd})
+vcode3 code_source3 0 pwl(0 0 20n 0 20.2n {vddd} 40n {vddd} 40.2n 0)
 rcode3 code_source3 D3 50
-vcode4 code_source4 0 pwl(0 0 30n 0 30.2n {vddd} 70n {vddd} 70.2n 0 130n 0 130.2n {vddd} 170n {vddd} 170.2n 0 230n 0 230.2n {vddd} 290n {vddd} 290.2n 0)
+vcode4 code_source4 0 pwl(0 0 20n 0 20.2n {vddd} 40n {vddd} 40.2n 0)
 rcode4 code_source4 D4 50
-vcode5 code_source5 0 pwl(0 0 30n 0 30.2n {vddd} 50n {vddd} 50.2n 0 150n 0 150.2n {vddd} 170n {vddd} 170.2n 0 210n 0 210.2n {vddd} 310n {vddd} 310.2n 0)
+vcode5 code_source5 0 pwl(0 0 20n 0 20.2n {vddd} 40n {vddd} 40.2n 0)
 rcode5 code_source5 D5 50
-vcode6 code_source6 0 pwl(0 0 30n 0 30.2n {vddd} 90n {vddd} 90.2n 0 110n 0 110.2n {vddd} 170n {vddd} 170.2n 0 250n 0 250.2n {vddd} 270n {vddd} 270.2n 0)
+vcode6 code_source6 0 pwl(0 0 20n 0 20.2n {vddd} 40n {vddd} 40.2n 0)
 rcode6 code_source6 D6 50
-vcode7 code_source7 0 pwl(0 0 10n 0 10.2n {vddd} 70n {vddd} 70.2n 0 130n 0 130.2n {vddd} 190n {vddd} 190.2n 0 230n 0 230.2n {vddd} 290n {vddd} 290.2n 0)
+vcode7 code_source7 0 pwl(0 0 0.2n {vddd} 60n {vddd} 60.2n 0)
 rcode7 code_source7 D7 50
 
 xbectrim
@@ -86,11 +91,11 @@ set num_threads=1
 * KLU needs pivrel 0.1 to find this netlist's operating point; at its default it finds none
 option method=gear reltol=1e-4 klu pivrel=0.1
 save i(vdda) i(vddd) v(VDDA) v(VDDD)
-tran 0.1n 355n 0 2n
+tran 0.1n 100n 0 2n
 let analog_power = -v(VDDA) * i(vdda)
 let digital_power = -v(VDDD) * i(vddd)
-meas tran analog_w avg analog_power from=30n to=350n
-meas tran digital_w avg digital_power from=30n to=350n
+meas tran analog_w avg analog_power from=20n to=100n
+meas tran digital_w avg digital_power from=20n to=100n
 let vdda_mw = 1000 * analog_w
 let vddd_mw = 1000 * digital_w
 let total_mw = vdda_mw + vddd_mw

@@ -394,7 +394,8 @@ set num_threads=1
 * KLU: the sparse solver spent a minute reordering this netlist
 option method=gear klu
 save i(vddd) v(VDDD) v(xscan.shift_clock) v(xscan.update_clock) v(sel0) v(sel1) v(selb0) v(tm) v(tstb0) v(prkb0) v(SCAN_OUT)
-tran 0.1n 70n 0 1n
+* between clock edges the idle controller draws only leakage, so the step may grow to 5 ns there
+tran 0.1n 70n 0 5n
 let scan_power = -v(VDDD) * i(vddd)
 * the first cycle settles, the next two must agree
 meas tran second_w avg scan_power from=30n to=50n

@@ -11,30 +11,34 @@ vdda VDDA 0 {vdd}
 vssa VSSA 0 0
 vddd VDDD 0 {vddd}
 vssd VSSD 0 0
+* The compliant reference of the other benches, 20u * tanh(v(IREF, VSSA) / 50m), leaves this deck with
+* no operating point on the sparse solver (gmin and source stepping fail), so it keeps the ideal one.
 iref IREF VSSA 20u
 rref IREF VSSA 100meg
 cref IREF VSSA 2p   $ pad and wiring of the reference pin
 
 * clock, reset and code through 50 ohm with 0.2 ns edges
-vclock clock_source 0 pulse(0 {vddd} 0 0.2n 0.2n 9.8n 20n)
+* The clock starts low, so that the operating point holds code 0 through open drivers, and reset and
+* the first code change at the start. The code returns to 0 with the falling edge at 60 ns.
+vclock clock_source 0 pulse(0 {vddd} 10n 0.2n 0.2n 9.8n 20n)
 rclock clock_source CLK 50
-vreset reset_source 0 pwl(0 0 15n 0 15.2n {vddd})
+vreset reset_source 0 pwl(0 0 0.2n {vddd})
 rreset reset_source RST_N 50
-vcode0 code_source0 0 pwl(0 0 12n 0 12.2n {vddd} 72n {vddd} 72.2n 0)
+vcode0 code_source0 0 pwl(0 0 0.2n {vddd} 60n {vddd} 60.2n 0)
 rcode0 code_source0 D0 50
-vcode1 code_source1 0 pwl(0 0 12n 0 12.2n {vddd} 72n {vddd} 72.2n 0)
+vcode1 code_source1 0 pwl(0 0 0.2n {vddd} 60n {vddd} 60.2n 0)
 rcode1 code_source1 D1 50
-vcode2 code_source2 0 pwl(0 0 12n 0 12.2n {vddd} 72n {vddd} 72.2n 0)
+vcode2 code_source2 0 pwl(0 0 0.2n {vddd} 60n {vddd} 60.2n 0)
 rcode2 code_source2 D2 50
-vcode3 code_source3 0 pwl(0 0 12n 0 12.2n {vddd} 72n {vddd} 72.2n 0)
+vcode3 code_source3 0 pwl(0 0 0.2n {vddd} 60n {vddd} 60.2n 0)
 rcode3 code_source3 D3 50
-vcode4 code_source4 0 pwl(0 0 12n 0 12.2n {vddd} 72n {vddd} 72.2n 0)
+vcode4 code_source4 0 pwl(0 0 0.2n {vddd} 60n {vddd} 60.2n 0)
 rcode4 code_source4 D4 50
-vcode5 code_source5 0 pwl(0 0 12n 0 12.2n {vddd} 72n {vddd} 72.2n 0)
+vcode5 code_source5 0 pwl(0 0 0.2n {vddd} 60n {vddd} 60.2n 0)
 rcode5 code_source5 D5 50
-vcode6 code_source6 0 pwl(0 0 12n 0 12.2n {vddd} 72n {vddd} 72.2n 0)
+vcode6 code_source6 0 pwl(0 0 0.2n {vddd} 60n {vddd} 60.2n 0)
 rcode6 code_source6 D6 50
-vcode7 code_source7 0 pwl(0 0 12n 0 12.2n {vddd} 72n {vddd} 72.2n 0)
+vcode7 code_source7 0 pwl(0 0 0.2n {vddd} 60n {vddd} 60.2n 0)
 rcode7 code_source7 D7 50
 
 xbectrim
@@ -80,37 +84,40 @@ vtest IOUT_TEST VSSA 0.1
 vdump DUMP VSSA 0
 
 * step guard
-* ngspice takes one maximum step for a whole run. Inside each window a 1 fF capacitor on a 2 GHz sine and
-* one on its cosine hold the truncation-error step near 50 ps (at reltol 1e-4 and the default trtol and
-* chgtol), from 0.6 ns before each judged clock edge until its tail is read (19 ns) or past the 12 ns
-* limit; elsewhere the step may grow to 2 ns. Their nodes connect to nothing else. The windows follow
-* the clock edges at 30.1 and 90.1 ns.
-vstep_window step_window 0 pwl(0 0 29.5n 0 29.6n 1 49.6n 1 49.7n 0 89.5n 0 89.6n 1 102.5n 1 102.6n 0)
+* ngspice takes one maximum step for a whole run. Inside each window a 10 fF capacitor on a 2 GHz sine
+* and one on its cosine hold the truncation-error step near 50 ps (at reltol 1e-4, chgtol 1e-13 and the
+* default trtol), from 0.6 ns before each judged clock edge until its tail is read (19 ns) or past the
+* 12 ns limit; elsewhere the step may grow to 2 ns. Their nodes connect to nothing else. The windows
+* follow the clock edges at 20.1 and 80.1 ns.
+vstep_window step_window 0 pwl(0 0 19.5n 0 19.6n 1 39.6n 1 39.7n 0 79.5n 0 79.6n 1 92.5n 1 92.6n 0)
 bstep_sine step_sine 0 v=v(step_window)*sin(2*3.141592653589793*2e9*time)
-cstep_sine step_sine 0 1f
+cstep_sine step_sine 0 10f
 bstep_cosine step_cosine 0 v=v(step_window)*cos(2*3.141592653589793*2e9*time)
-cstep_cosine step_cosine 0 1f
+cstep_cosine step_cosine 0 10f
 
 .control
 set num_threads=1
-* no KLU: at 50 ps steps its Newton iterations failed again and again, and the run took twice as long
-option method=gear reltol=1e-4
+* no KLU: at 50 ps steps its Newton iterations failed again and again, and the run took twice as long;
+* with pivrel 0.1 it was still slower than the sparse solver
+* chgtol 1e-13 coarsens the steps outside the windows; the guard's capacitors are ten times the size
+* that held 50 ps at the default, so the windows keep their step
+option method=gear reltol=1e-4 chgtol=1e-13
 op
 let cascode_vdsat = @n.xbectrim.xcore.xb3.xcascode.nsg13_lv_pmos[vdss]
 save v(IOUTP) v(CLK) v(xbectrim.xcore.gp_U8) v(xbectrim.xcore.gn_U8) v(xbectrim.xcore.xu8.cascode_source) v(xbectrim.xcore.xu8.cascode_drain)
-tran 10p 140n 0 2n
+tran 10p 130n 0 2n
 meas tran clock_high max v(CLK)
 let clock_half = clock_high / 2
-meas tran edge_up when v(CLK)=$&clock_half fall=1 from=28n
-meas tran edge_down when v(CLK)=$&clock_half fall=1 from=88n
-meas tran low find v(IOUTP) at=29n
-meas tran high find v(IOUTP) at=89n
-meas tran final_low find v(IOUTP) at=139n
+meas tran edge_up when v(CLK)=$&clock_half fall=1 from=18n
+meas tran edge_down when v(CLK)=$&clock_half fall=1 from=78n
+meas tran low find v(IOUTP) at=19n
+meas tran high find v(IOUTP) at=79n
+meas tran final_low find v(IOUTP) at=129n
 let half_lsb = (high - low) / 510
 let error_up = abs(v(IOUTP) - high) - half_lsb
 let error_down = abs(v(IOUTP) - final_low) - half_lsb
-meas tran settled_up when error_up=0 cross=last from=28n to=88n
-meas tran settled_down when error_down=0 cross=last from=88n to=139n
+meas tran settled_up when error_up=0 cross=last from=18n to=78n
+meas tran settled_down when error_down=0 cross=last from=78n to=129n
 let time_up_ns = 1e9 * (settled_up - edge_up)
 let time_down_ns = 1e9 * (settled_down - edge_down)
 * what is left of the rising step one update later, just before the next code could pass
@@ -121,8 +128,8 @@ let time_ns = time_up_ns
 if time_down_ns > time_ns
   let time_ns = time_down_ns
 end
-meas tran crossing_up when v(xbectrim.xcore.gp_U8)=v(xbectrim.xcore.gn_U8) cross=1 from=28n to=88n
-meas tran crossing_down when v(xbectrim.xcore.gp_U8)=v(xbectrim.xcore.gn_U8) cross=1 from=88n to=139n
+meas tran crossing_up when v(xbectrim.xcore.gp_U8)=v(xbectrim.xcore.gn_U8) cross=1 from=18n to=78n
+meas tran crossing_down when v(xbectrim.xcore.gp_U8)=v(xbectrim.xcore.gn_U8) cross=1 from=78n to=129n
 meas tran crossing_up_v find v(xbectrim.xcore.gp_U8) at=crossing_up
 meas tran crossing_down_v find v(xbectrim.xcore.gp_U8) at=crossing_down
 let crossing_v = crossing_up_v
@@ -130,7 +137,7 @@ if crossing_down_v > crossing_v
   let crossing_v = crossing_down_v
 end
 let cascode_vsd = v(xbectrim.xcore.xu8.cascode_source) - v(xbectrim.xcore.xu8.cascode_drain)
-meas tran cascode_least min cascode_vsd from=28n to=139n
+meas tran cascode_least min cascode_vsd from=18n to=129n
 let cascode_margin_mv = 1000 * (cascode_least - op1.cascode_vdsat)
 print time_ns time_up_ns time_down_ns crossing_v cascode_margin_mv tail_lsb
 wrdata waveform.txt v(IOUTP) v(xbectrim.xcore.gp_U8) v(xbectrim.xcore.gn_U8)

@@ -6,7 +6,7 @@ unary cell output step through its driver into the load
 
 vdda VDDA 0 {vdd}
 vssa VSSA 0 0
-iref IREF VSSA 20u
+biref IREF VSSA i = 20u * tanh(v(IREF, VSSA) / 50m)
 rref IREF VSSA 100meg
 cref IREF VSSA 2p   $ pad and wiring of the reference pin
 
