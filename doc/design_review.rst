@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. The table
 keeps each finding with its failing case, its severity, the fix and the run or test that
 covers it. Cases 9 and 10 came from a second reading of the plan and the specification,
-cases 11 to 17 from a review of the first cut with short runs and its waveforms, and cases
-23, 25, 26 and 28 from a review of the whole specification as built, with a clean-clone CI
-run and a reading of the measurement code.
+cases 11 to 17 from a review of the first cut with short runs and its waveforms, cases 23,
+25, 26 and 28 from a review of the whole specification as built, with a clean-clone CI run
+and a reading of the measurement code, and cases 32 to 36 from a review of the cut of CI's
+cost, with single-line mutations of the measurement code and dies that CI does not draw.
 
 .. list-table::
    :header-rows: 1
@@ -211,10 +212,11 @@ run and a reading of the measurement code.
        reach. Tried on the model first: B3 at 0.85 of its current gave 54.1 dBc and at 0.71
        48.5 dBc (tt, seed 2). A binary8 switch quad at ten times its width, also tried,
        missed the 2 dB margin at the slow corner (54.0 dBc).
-     - The fault fails ``sfdr`` at every corner and seed: 48.0 and 48.6 dBc at tt, 46.1 and
-       46.6 at slow, 49.7 and 50.5 at fast (seeds 1 and 2), on a copy with the patch
-       applied. ``model_agreement`` still passes under it (0.015 to 0.047 LSB), since model
-       and transistors see the same short cell.
+     - The fault fails ``sfdr`` at every corner and seed: 48.0 and 48.6 dBc at tt, 46.0 and
+       46.6 at slow, 49.6 and 50.4 at fast (seeds 1 and 2), on a copy with the patch
+       applied, in the run of record of commit 6d33a67. ``model_agreement`` still passes
+       under it (0.0003 to 0.0036 LSB), since model and transistors see the same short
+       cell.
    * - 26
      - CI does not fit a two-core machine: a clean-clone run beside two other simulations
        took 1 h 26 min and 347 CPU-minutes, and signoff runs as many simulations as there
@@ -226,8 +228,9 @@ run and a reading of the measurement code.
        one sweep. Function and power run on KLU and drop their idle updates; settling holds
        a fine step only around its judged edges. The model fault is a static slip.
      - The run of record (README, Run time): a clean clone as ``taskset -c 0,1 bash
-       .ci/run``, green in 84 min 45 s and 148 CPU-minutes, down from 347. Not yet
-       within the budget of finding 28.
+       .ci/run``, green in 84 min 45 s and 148 CPU-minutes, down from 347 (commit 0910ec1).
+       On commit 6d33a67, on a slower machine, green in 1 h 31 min 24 s and 158 CPU-minutes. Not
+       yet within the budget of finding 28.
    * - 28
      - A budget of 90 CPU-minutes cannot be reached: the first 100 ns of the function deck
        took 89 s on KLU, so its 460 ns cost 6 to 7 minutes a corner, and the benches of the
@@ -236,7 +239,70 @@ run and a reading of the measurement code.
      - high
      - The budget is 120 CPU-minutes for the whole run, under 75 minutes on two cores, and
        no run over 7 minutes alone.
-     - The run of record: missed, 148 CPU-minutes and 84 min 45 s on two cores; function
-       at the slow corner (8.2 min) and power (8.5 min) run over 7 minutes, and the model
-       bench takes 3.7 to 5.7 minutes against its aim of 2. The six model runs of the
-       model fault run one at a time, 25 minutes of the wall time.
+     - The run of record of commit 6d33a67: missed, 158 CPU-minutes and 1 h 31 min 24 s on two
+       cores of a machine on which unchanged benches take 1.1 to 1.3 times as long as on
+       that of commit 0910ec1 (148 CPU-minutes, 84 min 45 s). No run takes over 7 minutes
+       now (function 6.5 at most, settling 6.3, power 5.1); the model bench takes 4.0 to
+       5.4 minutes against its aim of 2, and the six model runs of the model fault take
+       29 min 53 s of the wall time.
+   * - 32
+     - The shared-session code had no test, and a written file was not tied to its deck.
+       Swapping the two reading passes' supplies, making the passes an inner temperature
+       sweep, or dropping a deck's ``alter vdda`` left every test passing, and a
+       one-temperature deck's sweep column was never read, so a sweep that wrote nothing
+       could hand over the previous one's values.
+     - medium
+     - The passes are gone: every deck has one supply, and each deck of a session sets its
+       own temperature and ``alter vdda`` before its own sweep. Each file carries
+       ``v(index)``, and a file whose indices are not its deck's own, first to last in
+       order at each temperature, stops the run.
+     - tests/test_static_deck.py: session() on two decks at 1.08 V and -40 C and at 1.32 V
+       and 105 and 27 C; read() refusing another deck's indices, a shifted index, indices
+       or temperatures out of order, and short, garbled, non-finite or missing files.
+   * - 33
+     - The driver-edge test's waves were flat before the clock crossing, so an edge window
+       taken from the crossing instead of 0.5 ns before it passed every test, although the
+       transistors move before CLK reaches mid-swing.
+     - low
+     - Each cell's currents in the test carry a known charge 0.3 ns before each clock
+       crossing, and the test takes the window from the model bench itself.
+     - tests/test_model_figures.py. On copies, the window started at the crossing in
+       benches/model_figures.py, or WINDOW's start set to 0 in benches/model.py, fails
+       ``test_driver_edges_known_timing_and_charges`` (B0's rising charge 1.010 fC
+       against 1.410); the old test passed both.
+   * - 34
+     - The README said three runs exceeded the 7-minute cap where its own table showed
+       four, and that every move between paths was staged where only moves onto or off
+       IOUT_TEST and DUMP are.
+     - low
+     - The text follows the table and the code.
+     - README, Benches and Run time, written from the run of record.
+   * - 35
+     - signoff gives each fault the cores over the number of faults and runs the faults
+       after the rows, so the model fault's six model runs set the fault phase, one at a
+       time on two cores (25 minutes).
+     - medium
+     - The model bench reads the die once: the second pass of the 170 readings is gone,
+       and each cell's units at the run's corner are scaled to that cell's own test-mode
+       reading with its trimmed selection, taken in the sweep deck's guard points. The
+       edge transient holds its fine step only around the two edges, and the model runs
+       in Icarus with each cell's current cached, a tenth of the instructions.
+     - The run of record of commit 6d33a67 (README, Run time): the model bench at 4.0 to
+       5.4 minutes a run, the fault phase 29 min 53 s on two cores. Missed: the model bench's
+       aim of 2 minutes.
+   * - 36
+     - On one die in eight that CI does not draw, at ss, 1.08 V, -40 C, the model bench's
+       reading deck found no operating point where its second pass jumps from 27 C and
+       1.2 V to -40 C and 1.08 V, with the ideal 20 uA source free to push IREF to
+       kilovolts between iterations.
+     - high
+     - No deck changes supply and temperature within a sweep any more, and every deck's
+       first point is an operating point of its own. The static decks', function's,
+       power's, headroom's, disturbance's and the step bench's IREF source has a
+       compliance, 20 uA times tanh of the pin voltage over 50 mV (within 4 ppm of 20 uA
+       from the pin's 0.33 V up). Settling keeps the ideal source, with which the sparse
+       solver finds its operating point, and noise keeps it as .noise's input. ``make
+       mismatch`` runs the model bench too.
+     - The model bench at the slow corner on dies 1 to 3 of seed 11 and at the fast corner
+       on dies 1 and 2 of seed 11, which CI does not draw: every deck found its operating
+       point. The die of the finding was not named, so it was not rerun.

@@ -29,11 +29,11 @@ the spectrum. The tester procedure (tester/) trims each die through the scan reg
 ## Results
 
 Each figure is the worst over the corners and mismatch samples that the row names, from the
-`signoff run` of `.ci/run` on commit 0910ec1, run on a clean clone on two cores (Run time). The fifteen unary cells
-are the extracted layout (capacitance only) in every transistor run; the bias, binary cells,
-drivers and load are schematics with estimated wire loads. The corners are tt (1.2 V, 27 C),
-slow (ss, 1.08 V, -40 C, wcs resistors) and fast (ff, 1.32 V, 105 C, bcs resistors). Rows
-marked project are the project's own.
+`signoff run` of `.ci/run` on commit 6d33a67, run on a clean clone on two cores (Run time). The
+fifteen unary cells are the extracted layout (capacitance only) in every transistor run; the
+bias, binary cells, drivers and load are schematics with estimated wire loads. The corners
+are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs resistors) and fast (ff, 1.32 V, 105 C, bcs
+resistors). Rows marked project are the project's own.
 
 | row | limit | figure | worst at | source | run |
 |---|---|---|---|---|---|
@@ -47,11 +47,11 @@ marked project are the project's own.
 | test_reading | at most 1 % | 0.277 % | slow, seed 1 | extracted unary cells | testmode/slow_sample_1 |
 | disturbance | at least 40 dB | 46.8 dB | slow, seed 2 | extracted unary cells | disturbance/slow_sample_2 |
 | settling | at most 12 ns | 7.16 ns | slow | extracted unary cells | settling/slow |
-| power | at most 1.8 mW | 0.915 mW | tt | extracted unary cells, logic on cell SPICE | power/tt |
-| sfdr | at least 56 dBc | 67.7 dBc | tt, seed 2 | model | model/tt_sample_2 |
-| sfdr_stretch | at least 60 dBc (stretch) | 67.7 dBc | tt, seed 2 | model | model/tt_sample_2 |
-| model_agreement | at most 0.1 LSB | 0.070 LSB | slow, seed 2 | model, extracted unary cells | model/slow_sample_2 |
-| driver_skew (project) | at most 20 ps | 33.7 ps, not met | slow, seed 2 | extracted unary cells | model/slow_sample_2 |
+| power | at most 1.8 mW | 0.916 mW | tt | extracted unary cells, logic on cell SPICE | power/tt |
+| sfdr | at least 56 dBc | 67.65 dBc | slow, seed 1 | model | model/slow_sample_1 |
+| sfdr_stretch | at least 60 dBc (stretch) | 67.65 dBc | slow, seed 1 | model | model/slow_sample_1 |
+| model_agreement | at most 0.1 LSB | 0.003 LSB | slow, seed 2 | model, extracted unary cells | model/slow_sample_2 |
+| driver_skew (project) | at most 20 ps | 33.5 ps, not met | slow, seed 2 | extracted unary cells | model/slow_sample_2 |
 | logic_bench | 0 | 0 failures of 5,238 checks | | RTL and synthesised netlist | logic/tt |
 | logic_reset | 0 | 0 unknown outputs | | RTL and synthesised netlist | logic/tt |
 | flow_route | 0 | 0 | | OpenROAD flow | flow/tt |
@@ -61,32 +61,47 @@ marked project are the project's own.
 | unary_cell.area_um2 | | 1335.8 um2 | | layout | unary_cell.toml |
 
 driver_skew is the one row not met. It stands in signoff/pending with its best figure after
-four recorded attempts (doc/failures.md, Driver mismatch over the skew budget): the drivers'
+four recorded attempts (Design failures, Driver mismatch over the skew budget): the drivers'
 own mismatch spreads their gate crossings over 31 to 34 ps at the slow corner, and twice the
 width, which brought that to 21.7 ps, moved the unary cell's current at the rising CLK edge
 past its step row at the fast corner. The spectrum shows no trace of it: every corner and
-sample reads 67.7 dBc, with the largest spur where ideal 8-bit codes put it.
+sample reads 67.65 to 67.68 dBc, with the largest spur where ideal 8-bit codes put it
+(8.46 MHz) or, at slow seed 1, at 9.79 MHz.
+
+model_agreement fell from 0.070 to 0.003 LSB in this run because the model's cells now carry
+each trimmed cell's own test-mode reading at the run's corner, taken in the cell sweep deck
+(Model). The sums of per-unit readings that it used before fall 1 to 3 % of a unit short
+each (design review, case 2), and that shortfall was most of the old difference. The row
+still compares the model's equations (each cell's conductance, the fitted load and
+capacitance, the thermometer decoding and steering) with the transistors' own transfer
+curve, but it no longer tests the sharing of a cell's current among its units at the corner.
 
 Other figures of the same run: INL before trim at tt is 0.286 LSB (seed 1) and 0.319 LSB
-(seed 2). The gates of U8 cross at 42 mV at the slow corner (70 mV at tt, 113 mV at fast),
+(seed 2). The gates of U8 cross at 46 mV at the slow corner (70 mV at tt, 118 mV at fast),
 and its cascode keeps 86 mV above Vdsat during the full-scale steps there. The power divides
-into 0.893 mW from VDDA, 0.021 mW for the datapath and 0.0016 mW for the idle scan
+into 0.895 mW from VDDA, 0.019 mW for the datapath and 0.0016 mW for the idle scan
 controller. The model's output capacitance fits at 2.25 pF and its loads at 366 to 439 ohm
 over the corners. Every linearity and model run's swept cell currents matched their
 test-mode readings within 0.20 % of a unit. The planted faults were all caught:
-short_shift_resistor by bias_headroom (-52.5 mV), unscaled_binary8_cascode by sfdr (46.1 to 50.5 dBc over its six runs),
+short_shift_resistor by bias_headroom (-52.5 mV), unscaled_binary8_cascode by sfdr (46.0 to 50.4 dBc over its six runs),
 early_thermometer by logic_bench (4,619 failures), and swapped_select_lines by the unary
 cell's LVS. unscaled_binary8_cascode writes binary8's cascode as binary1's line, m=1 in place
 of m=8, so one unit-wide cascode pinches B3's eight enabled units; B3 then delivers 24 to 37 %
 less than its weight, beyond its spares' reach (design review, case 25).
 
+Dies that CI does not draw, after the last change of the static decks (`signoff sim --seed
+11`): the model bench at the slow corner on three dies and at the fast corner on two found
+every operating point (design review, case 36), with SFDR of 61.3 to 67.7 dBc and agreement
+within 0.005 LSB. Linearity and testmode at slow and fast on dies 1 and 2 met every row, but
+die 2 reads 0.315 LSB of INL after trim at slow and 0.298 LSB at fast, past the stretch row
+of 0.25 LSB. Dies 2 and 3 read 0.31 to 0.32 LSB at slow in the model bench, and their bowed
+curves give the spurs of 61.5 and 61.3 dBc at 9.79 MHz.
+
 The fast transfer curves agree with one .dc sweep of the codes within 0.00002 LSB at every
 code at the slow corner, seeds 1 and 2 (`make linearity-direct CORNER=slow` on commit
 30a6c36 against the slow runs of `make mismatch` on commit 189e8b9, both with the drivers at
-twice their final width). This run's curves match those of the static decks before their
-sessions, KLU and staged path changes (commit 4025436, `signoff sim` of linearity at each
-corner, seeds 1 and 2) within 0.000014 LSB at every code. `make linearity-direct`, `make
-mismatch` and `make tolerance` were not rerun on the new decks. The mismatch spread over ten dies, the
+twice their final width). `make linearity-direct`, `make mismatch`, `make tolerance` and
+`make noise` were not rerun on the current decks. The mismatch spread over ten dies, the
 trim's reach, the yield, the output noise and the crossed corners are in the datasheet.
 
 ## Use
@@ -114,7 +129,7 @@ linearity, disturbance or model).
 | `make yield` | 1,000 model dies trimmed at -40, 27 and 105 C (build/yield/) |
 | `make noise` | output noise at mid-scale from .noise at tt, slow and fast, an estimate |
 | `make picture` | doc/unary_cell.png from that GDS |
-| `make mismatch` | linearity, testmode and disturbance on ten dies at tt and slow, and their spread (27 minutes on 8 cores) |
+| `make mismatch` | linearity, testmode, disturbance and model on ten dies at tt and slow, and their spread |
 | `make linearity-direct CORNER=slow` | the transfer curves as one .dc sweep of the codes, for comparison |
 | `make linearity-compare CORNER=slow` | the fast curves against those of `make linearity-direct` |
 | `make tolerance` | testmode and linearity at the slow corner at reltol 1e-7 (finding 8 of the design review) |
@@ -126,69 +141,92 @@ the pending list, so bectrim is not signed off while signoff/pending holds a row
 
 ## Run time
 
-The run of record is `.ci/run` on a clean clone of commit 0910ec1 with an empty HOME and
-../shared beside it, as `taskset -c 0,1 bash .ci/run` under `/usr/bin/time` on an 8-core
-machine whose other cores ran other simulations: green (SIGNOFF OPEN bectrim with
-driver_skew pending, SIGNOFF PASS unary_cell, every fault caught) in 84 min 45 s of wall
-time and 148 CPU-minutes. That misses both budgets, 75 minutes on two cores and 120
-CPU-minutes, and three runs exceed the 7-minute cap. The bectrim rows took 59 min 12 s and
-its faults 25 min 21 s, almost all of it the six model runs of unscaled_binary8_cascode, which
-signoff runs one at a time while the other core waits.
+The run of record is `.ci/run` on a clean clone of commit 6d33a67 with an empty HOME and
+../shared beside it, as `taskset -c 0,1 bash .ci/run` under `/usr/bin/time`, on an 8-core
+machine whose other cores ran a two-thread simulation of other dies for its first 25
+minutes: green (SIGNOFF OPEN bectrim with driver_skew pending, SIGNOFF PASS unary_cell, every
+fault caught) in 1 h 31 min 24 s of wall time and 158 CPU-minutes. That misses both budgets, 75
+minutes on two cores and 120 CPU-minutes. No run of a row took over 7 minutes. The bectrim rows took
+61 min 10 s and its faults 29 min 53 s, almost all of it the six model runs of
+unscaled_binary8_cascode.
 
-Minutes of each run in that run, from the birth of its log to its last output, two runs at a
-time on the two cores (so each about alone on one thread):
+The machine is slower than that of the previous run of record (commit 0910ec1, 84 min 45 s
+and 148 CPU-minutes on two cores): linearity and testmode, whose work is the same, took 1.1
+to 1.3 times as long on it. Minutes of each run, from the birth of its log to its last
+output, two runs at a time on the two cores, and the same on commit 0910ec1:
 
-| bench | tt | slow | fast | runs | CPU-minutes |
-|---|---|---|---|---|---|
-| function | 7.5 | 8.2 | 7.1 | 3 | 22.8 |
-| power | 8.5 | | | 1 | 8.5 |
-| settling | 3.9 | 6.5 | 4.3 | 3 | 14.6 |
-| linearity, seeds 1 and 2 | 3.4, 4.0 | 3.4, 3.4 | 3.4, 3.7 | 6 | 21.3 |
-| model, seeds 1 and 2 | 4.0, 3.7 | 5.6, 5.7 | 5.1, 5.2 | 6 | 29.2 |
-| testmode, seeds 1 and 2 | 1.8, 1.9 | 2.1, 2.0 | 2.2, 2.1 | 6 | 12.0 |
-| disturbance, seeds 1 and 2 | 0.3, 0.3 | 0.2, 0.3 | 0.2, 0.2 | 6 | 1.5 |
-| headroom at -40, 27 and 105 C | 0.3 to 0.4 | 0.3 to 0.4 | 0.3 to 0.4 | 12 | 4.5 |
-| logic, flow | | | | 2 | 1.1, 2.9 |
-| fault unscaled_binary8_cascode (model) | 3.4, 3.8 | 5.3, 4.7 | 3.9, 4.3 | 6 | 25.4 |
-| faults short_shift_resistor, early_thermometer | | | | 10 | 4.1 |
-| unary_cell.toml: step, DRC, LVS, extraction | 0.2 | 0.2 | 0.3 | 3 | under 2 |
+| bench | tt | slow | fast | runs | CPU-minutes | commit 0910ec1 |
+|---|---|---|---|---|---|---|
+| function | 5.9 | 6.5 | 4.7 | 3 | 17.1 | 22.8 |
+| power | 5.1 | | | 1 | 5.1 | 8.5 |
+| settling | 4.0 | 6.3 | 4.5 | 3 | 14.7 | 14.6 |
+| linearity, seeds 1 and 2 | 4.2, 4.6 | 4.0, 4.3 | 3.9, 4.7 | 6 | 25.9 | 21.3 |
+| model, seeds 1 and 2 | 4.0, 4.6 | 5.0, 5.4 | 4.6, 4.6 | 6 | 28.2 | 29.2 |
+| testmode, seeds 1 and 2 | 2.5, 2.3 | 2.4, 2.5 | 2.8, 2.8 | 6 | 15.4 | 12.0 |
+| disturbance, seeds 1 and 2 | 0.4, 0.3 | 0.4, 0.4 | 0.4, 0.2 | 6 | 1.9 | 1.5 |
+| headroom at -40, 27 and 105 C | 0.3 to 2.6 | 0.4 to 0.6 | 0.2 to 0.5 | 12 | 7.3 | 4.5 |
+| logic, flow | | | | 2 | 1.5, 5.1 | 1.1, 2.9 |
+| fault unscaled_binary8_cascode (model) | 4.7, 9.5 | 10.0, 10.7 | 10.4, 9.5 | 6 | about 26 | 25.4 |
+| faults short_shift_resistor, early_thermometer | | | | 10 | about 4 | 4.1 |
+| unary_cell.toml: step, DRC, LVS, extraction | 0.7 | 0.6 | 0.5 | 3 | 3.7 | under 2 |
 
-Before, at tt and slow on one thread beside other simulations on the same machine (commit
-4025436, `signoff sim` with `-j 1`): function 8.5 and 13.8 minutes of CPU, settling 5.5 and
-8.7, power 9.3, linearity about 7 and 4.8 a run, model about 6 and 6.3 a run, testmode about
-3.9 and 2.4 a run. The review's busy CI run of that commit took 347 CPU-minutes.
+The first headroom run at tt and -40 C (2.6 minutes) shared its core with the flow's
+OpenROAD steps; every other headroom run took 0.2 to 0.6 minutes. The model fault's six runs
+went two at a time, beside short_shift_resistor's nine headroom runs for their first five
+minutes, so each took about twice its time alone (4.7 minutes for the first, which had a core
+to itself). The faults' CPU-minutes are the whole run's less the rows, the unary cell's
+configuration and the build.
 
-What was cut: the static decks of one command bench share one ngspice session on KLU with
-staged path changes (Benches), which took linearity from about 4.8 to 3.4 minutes a run and
-testmode from 2.4 to 2.0 at the slow corner; the model bench's two reading passes are one
-sweep; function and power run on KLU and lose their idle updates before the first code
-(function at slow 13.8 to 8.2 minutes); settling holds a fine step only around its judged
-edges. The model bench takes 3.7 to 5.7 minutes against its aim of 2: at the slow corner,
-seed 1, its two reading passes took 119 s, the die deck and the trimmed cell sweeps 44 s,
-the 10.5 ns edge transient 91 s and the Icarus model 22 s (the static decks' own timing of
-that run beside other simulations). The readings are 340 test-mode points at about 10
-Newton iterations each, each iteration 19 to 24 ms, mostly the evaluation of about 3,300
-devices; the edge transient is 605 time points at a 20 ps maximum step, which already moves
-delay_ps by 1.25 ps against a 5 ps step, so it was kept. Those two parts alone pass 2
-minutes.
+Alone on one thread during the design work, beside other simulations on other cores:
 
-Printed figures that moved by more than their printed resolution, before (commit 4025436,
-`signoff sim` at each corner, seeds 1 and 2) and after (this run):
+| run | before | after |
+|---|---|---|
+| function, slow | 10.7 min | 6.2 min |
+| function, tt, fast | 10.3 min, not run | 5.6, 6.4 min |
+| power, slow (scan deck and DAC deck) | 13.4 min (3.6 and 9.8) | 6.3 min (2.9 and 3.4) |
+| settling, slow | 8.8 min | 7.2 min |
+| model, slow, seed 1: readings | 193 s, two passes | 99 s, one pass |
+| model, slow, seed 1: die deck and trimmed cell sweeps | 80 s | 77 s |
+| model, slow, seed 1: edge transient | 150 s | 129 s |
+| model, slow, seed 1: two Icarus model runs | 34 to 53 s | 4 to 6 s |
+
+What was cut. The model bench reads the die once: its second pass of the 170 readings at the
+run's supply and temperature is gone, since the cell sweep deck's guard points already read
+each trimmed cell in test mode there (Model). Its edge transient holds a 20 ps step only
+from 0.6 ns before to 1.5 ns after each falling CLK edge, and the model caches each cell's
+current, so Icarus runs a tenth of the instructions. Function and power lose their lead-in
+edges; function runs at chgtol 1e-13 and trtol 14 (38 and 12 % fewer iterations), and power
+averages one cycle of a full-scale sine in four updates in place of three cycles in sixteen.
+Settling runs at chgtol 1e-13 with its step guard's capacitors ten times larger.
+
+The model bench still takes 4.0 to 5.4 minutes against its aim of 2. At the slow corner, seed
+1, its readings took 99 s, the die deck and the trimmed cell sweeps 77 s, the edge transient
+129 s and the Icarus model 4 to 6 s. Each of its three ngspice runs spends about 18 s
+reading and expanding the netlist with the kit's mismatch libraries. The readings are 208
+points (170 read, the rest staged) at about 9 Newton iterations each, each iteration 40 to
+50 ms, almost all of it the evaluation of about 3,300 devices; each deck's first point is a
+fresh operating point of about 240 iterations of gmin stepping. The edge transient takes
+1,531 iterations over 439 accepted and 41 rejected time points: outside its two fine windows
+the rising CLK and code edges already hold the step at 1 to 20 ps.
+
+Printed figures that moved by more than their printed resolution, before (the run of record
+of commit 0910ec1) and after (this run):
 
 | figure | before | after | reason |
 |---|---|---|---|
-| test_reading, read_error_pct | 0.27736, 0.07274 % (slow); 0.08943, 0.02259 (tt); 0.04673, 0.01456 (fast) | 0.27731, 0.07279; 0.08947, 0.02253; 0.04668, 0.01471 | static solver path (KLU, staged points); 1e-12 A at reltol 1e-6 |
-| inl_agreement_lsb, tt seed 2 | 0.03781 | 0.03782 | same |
-| inl_drift_lsb, tt seed 2 | 0.02502 | 0.02501 | same |
-| inl_before_lsb, tt seed 1 | 0.28622 | 0.28623 | same |
-| conductance_ns_per_unit | 0.7327 (tt s2), 1.8756, 1.9681 (slow), 0.3968, 0.4043 (fast) | 0.7326, 1.8758, 1.9682, 0.3967, 0.4042 | same |
-| function, code_error_lsb | 0.014696 (tt), 0.017363 (slow) | 0.014544, 0.017210 | KLU and the codes' new timing; each code is still read 1 ns before the falling edge that ends its update |
-| settling, crossing_v | 67.57 mV (tt), 115 mV (fast, commit 30f13bc) | 69.73, 112.87 mV | the crossing is interpolated between time points, which the step guard places otherwise; at slow 41.58 to 41.56 mV |
-| settling, tail_lsb at tt | 0.00366 | 0.00379 | same |
-| power, total_mw | 0.91482 | 0.91490 | KLU, 2 ns maximum step, reset and codes with the falling edge; datapath 0.02046 to 0.02055 mW |
+| model, inl_agreement_lsb | 0.036, 0.038 (tt); 0.048, 0.070 (slow); 0.022, 0.029 (fast) | 0.0008, 0.0009; 0.0023, 0.0028; 0.0003, 0.0005 | the model's cells carry their own test-mode readings with the trimmed selection at the corner, in place of sums of per-unit readings of the reset selection, which fall 1 to 3 % of a unit short each (design review, case 2) |
+| model, sfdr_dbc | 67.688 to 67.707 | 67.650 to 67.684 | the same; at slow, seed 1, the largest spur moved from 8.46 to 9.79 MHz |
+| model, skew_ps | 31.115, 33.734 (slow); 10.866, 11.358 (fast) | 31.044, 33.534; 10.341, 12.155 | the edge transient's time points outside its fine windows; delay_ps moved by 1 ps at most |
+| model, output_pf | 2.2493, 2.2494 (slow) | 2.2482, 2.2482 | the same |
+| power, total_mw | 0.91490 | 0.91575 | one sine cycle in four updates; datapath_mw 0.02055 to 0.01920, from fewer bit changes an update |
+| settling, crossing_v | 41.56 (slow), 69.73 (tt), 112.87 mV (fast) | 46.03, 70.08, 118.24 | chgtol 1e-13: the crossing is interpolated between time points about 5 ps apart |
+| settling, time_ns at slow | 7.16243 | 7.16357 | the same |
+| function, code_error_lsb | 0.014544 (tt), 0.017210 (slow) | 0.014696, 0.017261 | chgtol 1e-13 and trtol 14; every code within 0.00011 LSB of before |
+| test_reading, read_error_pct at slow | 0.27731, 0.07279 | 0.27739, 0.07281 | the compliant IREF source: the -40 C currents move by about 5 ppm |
 
-Every other printed figure of linearity, testmode, disturbance and model is the same to its
-last digit, and every transfer curve moved by at most 0.000014 LSB.
+Every other printed figure of linearity, testmode and disturbance is the same to its last
+digit but curve_reading_error_pct at slow, seed 1 (0.15048 to 0.15047 %), and the headroom
+bench's margins moved by at most 0.001 mV.
 
 ## Blocks
 
@@ -327,7 +365,7 @@ and instance order:
 | parameter | from |
 |---|---|
 | selection | the tester's trim of the 170 readings at 27 C and 1.2 V |
-| u_j, F_k | the same 170 readings again at the run's supply and temperature |
+| u_j, F_k | the trim's readings shared out to units and fixed groups, each cell's scaled by one ratio to its own test-mode reading with the trimmed selection at the run's supply and temperature, taken in the cell sweep deck |
 | g_k, R | straight-line fits of the cell sweeps from 0 to 0.22 V |
 | transistors' INL | the fast transfer curve of the same sweeps |
 | delay, edge charge, C | a 10.5 ns transient of the drivers and cells through both full-scale edges |
@@ -347,7 +385,7 @@ crossings (gp = gn) after the falling CLK edge, worse of the two full-scale edge
 | headroom | deck | `margin_mv`, least Vds - Vdsat of unit, cascode and data switch of U8 at code 255 (Vdsat from B3); the margin of every bias device, `bias_margin_mv` and `least_margin_mv` |
 | function | clocked deck | `code_error_lsb` over a sequence with every carry, `unit_ua` from full scale |
 | settling | clocked deck | `time_ns` from the falling CLK edge to the last entry into 0.5 LSB, `crossing_v`, `cascode_margin_mv`, `tail_lsb` 19 ns after the edge |
-| power | command | `total_mw` = `dac_mw` + `scan_mw`: the DAC deck over 16 updates of a full-scale sine of three cycles with the datapath on transistors (`vdda_mw`, `datapath_mw`), then the scan controller idle on its own deck |
+| power | command | `total_mw` = `dac_mw` + `scan_mw`: the DAC deck over one cycle of a full-scale sine in four updates (12.5 MHz) with the datapath on transistors (`vdda_mw`, `datapath_mw`), then the scan controller idle on its own deck |
 | testmode | command | `read_error_pct`, worst spare's test-mode reading against its normal-mode contribution |
 | linearity | command | `inl_after_lsb` (worst of -40, 27 and 105 C), `inl_drift_lsb`, `inl_before_lsb` (tt only), `binary_sawtooth_lsb`, `trim_edge_cells`, the two guard figures |
 | step | deck, unary_cell.toml | `time_ns`, one unary cell through its driver into 400 ohm and 2 pF, from the clock edge to within half a unit |
@@ -361,20 +399,30 @@ Static benches (headroom, testmode, linearity, disturbance, noise) hold CLK low,
 core's cell inputs directly and run at reltol 1e-6. Currents are read by 0 V sources between core
 and load. Clocked benches run the datapath as its synthesised netlist on the kit's cell
 SPICE, from a 50 ohm clock with 0.2 ns edges, at reltol 1e-4 with method gear, with 2 pF on
-the reference pin. Function and power run on KLU with a pivot threshold of 0.1, and change
-reset and code with a falling clock edge, 10 ns ahead of the rising edge that registers
-them. Settling stays on the sparse solver and holds its step near 50 ps only from 0.6 ns
-before each judged clock edge until its tail is read, through two 1 fF capacitors on a 2 GHz
-sine and cosine that connect to nothing else; elsewhere its step may grow to 2 ns.
+the reference pin. The clock starts low, so that the operating point holds code 0 through
+open drivers, with reset released and the first code set at the start; later codes change
+with a falling clock edge, 10 ns ahead of the rising edge that registers them. Function and
+power run on KLU with a pivot threshold of 0.1, function at chgtol 1e-13 and trtol 14, since
+each code is read settled. Settling stays on the sparse solver at chgtol 1e-13 and holds its
+step near 50 ps only from 0.6 ns before each judged clock edge until its tail is read,
+through two 10 fF capacitors on a 2 GHz sine and cosine that connect to nothing else;
+elsewhere its step may grow to 2 ns.
+
+The benches' IREF source has a compliance, as a real reference has: 20 uA times tanh of the
+pin voltage over 50 mV, within 4 ppm of 20 uA from the pin's 0.33 V up. Two benches keep an
+ideal source. The settling deck finds no operating point with the compliant one on the
+sparse solver (Design failures, Compliant reference without an operating point), and noise
+needs an independent source as the input of its .noise analysis.
 
 The static decks of one command bench that hold the outputs alike run as one ngspice
 session on KLU, one sweep a deck, so that the kit's models and the netlist are read once.
-Where a point moves a cell from one path to another (IOUTP or IOUTN, IOUT_TEST, DUMP), the
-sweep passes through two staged points first: the cell's unit selects move, then its path
-gates go half way, so that Newton never sees a cell leave one path while it takes another.
-The staged points are not read. The model bench takes its two reading passes in one sweep,
-the second pass at the run's supply and temperature, with every input level a fraction of
-VDDA.
+Where a point moves a cell onto or off IOUT_TEST or DUMP, the sweep passes through two staged
+points first: the cell's unit selects move, then its path gates go half way, so that Newton
+never sees a cell leave one path while it takes another. A move between IOUTP and IOUTN, a
+driver flip, is not staged. The staged points are not read. Every deck has one supply and
+sets its own temperature and VDDA before its own sweep, whose first point is an operating
+point of its own, and writes `v(index)` beside its currents; a file whose indices are not its
+deck's own stops the run.
 
 The linearity bench trims every die from 170 test-mode readings at 27 C and 1.2 V and keeps
 the selection at the corner's supply and at -40, 27 and 105 C. In DC the cells meet only at

@@ -48,7 +48,8 @@ D, SCAN_EN, SCAN_IN, SCAN_UPDATE and RST_N change on the falling CLK edge.
 
 ## Performance
 
-From the `signoff run` of `.ci/run` on commit 30f13bc, run on a clean clone; the run of record of commit 0910ec1 (README, Run time) gives the same figures at the printed resolution but the gate crossing of U8 (70 mV at tt, 113 mV at fast) and the datapath's power (0.021 mW). Each figure is
+From the `signoff run` of `.ci/run` on commit 6d33a67, run on a clean clone on two cores
+(the run of record in the README, Run time). Each figure is
 the worst over the corners and the two fixed-seed mismatch samples that its row names. The
 corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs resistors) and fast (ff, 1.32 V,
 105 C, bcs resistors). The run folder is under build/signoff/bectrim/spec/.
@@ -65,11 +66,11 @@ corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs resistors) and fast (
 | test_reading | worst spare, percent of a unit | 0.277 % | at most 1 % | slow, seed 1 | extracted unary cells |
 | disturbance | two trimmed unary cells, 1 kHz to 100 MHz | 46.8 dB | at least 40 dB | slow, seed 2 | extracted unary cells |
 | settling | full-scale step to 0.5 LSB from the falling CLK edge | 7.16 ns | at most 12 ns | slow | extracted unary cells |
-| power | 1.2 V, 27 C, 9.4 MHz full-scale sine, scan controller idle | 0.915 mW | at most 1.8 mW | tt | extracted unary cells, logic on cell SPICE |
-| sfdr | 4.895 MHz full-scale sine at 50 MS/s | 67.7 dBc | at least 56 dBc | tt, seed 2 | model |
-| sfdr_stretch | the same | 67.7 dBc | at least 60 dBc (stretch) | tt, seed 2 | model |
-| model_agreement | model INL against transistor INL, every code | 0.070 LSB | at most 0.1 LSB | slow, seed 2 | model and extracted unary cells |
-| driver_skew (project) | spread of the 19 drivers' gate crossings | 33.7 ps, not met | at most 20 ps | slow, seed 2 | extracted unary cells |
+| power | 1.2 V, 27 C, 12.5 MHz full-scale sine, scan controller idle | 0.916 mW | at most 1.8 mW | tt | extracted unary cells, logic on cell SPICE |
+| sfdr | 4.895 MHz full-scale sine at 50 MS/s | 67.65 dBc | at least 56 dBc | slow, seed 1 | model |
+| sfdr_stretch | the same | 67.65 dBc | at least 60 dBc (stretch) | slow, seed 1 | model |
+| model_agreement | model INL against transistor INL, every code | 0.003 LSB | at most 0.1 LSB | slow, seed 2 | model and extracted unary cells |
+| driver_skew (project) | spread of the 19 drivers' gate crossings | 33.5 ps, not met | at most 20 ps | slow, seed 2 | extracted unary cells |
 | logic_bench | failed checks of 5,238, RTL and netlist | 0 | 0 | | RTL, synthesised netlist |
 | logic_reset | outputs unknown after reset | 0 | 0 | | RTL, synthesised netlist |
 | flow_route | violations after detailed routing | 0 | 0 | | OpenROAD flow |
@@ -82,15 +83,17 @@ Other figures of the same run:
 | figure | tt | slow | fast |
 |---|---|---|---|
 | unit current from full scale | 1.980 uA | 1.958 uA | 1.994 uA |
-| gate crossing of U8 in the full-scale steps | 68 mV | 42 mV | 115 mV |
+| gate crossing of U8 in the full-scale steps | 70 mV | 46 mV | 118 mV |
 | least cascode margin of U8 in the steps | 206 mV | 86 mV | 340 mV |
 | error 19 ns after the 0 to 255 step | 0.004 LSB | 0.008 LSB | 0.002 LSB |
 | least margin of a bias device | 64.2 mV | 45.9 mV | 76.0 mV |
-| drivers' delay from the falling CLK edge, mean | 358 ps | 540 ps | 315 ps |
-| drivers' skew, seeds 1 and 2 | 14.7, 16.3 ps | 31.1, 33.7 ps | 10.9, 11.4 ps |
+| drivers' delay from the falling CLK edge, mean | 358 to 359 ps | 538 to 540 ps | 314 to 316 ps |
+| drivers' skew, seeds 1 and 2 | 14.5, 15.8 ps | 31.0, 33.5 ps | 10.3, 12.2 ps |
 
-Power divides into 0.893 mW from VDDA, 0.020 mW for the datapath and 0.0016 mW for the idle
-scan controller, from its own deck.
+Power divides into 0.895 mW from VDDA, 0.019 mW for the datapath and 0.0016 mW for the idle
+scan controller, from its own deck. The DAC deck plays one cycle of a full-scale sine in four
+updates (128, 255, 128, 0); three cycles in sixteen updates gave a total 0.09 % lower and a
+datapath part 7 % higher at the slow corner.
 
 The unit current at tt sits 1 % low because the two shift units of the bias carry about 5 %
 more than a unit, with a Vsd of a whole Vsg. The drivers' skew misses its 20 ps budget at
@@ -111,7 +114,7 @@ drawn at tt only.
 | fast | 1 | | 0.168 | 0.156 | 0.145 | 0.013 |
 | fast | 2 | | 0.124 | 0.103 | 0.092 | 0.024 |
 
-Worst endpoint INL in LSB, from the `signoff run` of `.ci/run` on commit 30f13bc (linearity,
+Worst endpoint INL in LSB, from the `signoff run` of `.ci/run` on commit 6d33a67 (linearity,
 extracted unary cells). Drift is the largest change at any code from 27 C.
 
 ![INL before and after trim at tt, seed 1, extracted unary cells (linearity/tt_sample_1)](inl_tt.png)
@@ -135,16 +138,16 @@ MS/s) into its 400 ohm loads and their capacitance. Its differential output is a
 
 | corner | seed | SFDR | largest spur | INL agreement | edge dip, transistors | edge dip, model |
 |---|---|---|---|---|---|---|
-| tt | 1 | 67.71 dBc | 8.46 MHz | 0.036 LSB | 18.8 mV | 18.7 mV |
-| tt | 2 | 67.69 dBc | 8.46 MHz | 0.038 LSB | 18.9 mV | 18.8 mV |
-| slow | 1 | 67.71 dBc | 8.46 MHz | 0.048 LSB | 16.5 mV | 17.3 mV |
-| slow | 2 | 67.69 dBc | 8.46 MHz | 0.070 LSB | 16.6 mV | 17.4 mV |
-| fast | 1 | 67.71 dBc | 8.46 MHz | 0.022 LSB | 20.6 mV | 10.7 mV |
-| fast | 2 | 67.69 dBc | 8.46 MHz | 0.029 LSB | 20.7 mV | 10.8 mV |
+| tt | 1 | 67.66 dBc | 8.46 MHz | 0.0008 LSB | 18.8 mV | 18.6 mV |
+| tt | 2 | 67.66 dBc | 8.46 MHz | 0.0009 LSB | 18.7 mV | 18.7 mV |
+| slow | 1 | 67.65 dBc | 9.79 MHz | 0.0023 LSB | 16.6 mV | 17.3 mV |
+| slow | 2 | 67.67 dBc | 8.46 MHz | 0.0028 LSB | 16.6 mV | 17.4 mV |
+| fast | 1 | 67.68 dBc | 8.46 MHz | 0.0003 LSB | 20.5 mV | 10.7 mV |
+| fast | 2 | 67.65 dBc | 8.46 MHz | 0.0005 LSB | 20.6 mV | 10.8 mV |
 
 From the model bench of the same signoff run. The model's parameters were taken from that
 run's transistor decks of the same die at the corner's own supply and temperature (Model in
-the README). The edge dip is IOUTP's fall below its level in the first nanosecond of the 0 to
+the README), each cell's current its own test-mode reading with the trimmed selection there. The edge dip is IOUTP's fall below its level in the first nanosecond of the 0 to
 255 step. The model lands each edge's charge at once. At the fast corner its dip is about half the
 transistors', which was not traced further. The largest spur, at 8.46 MHz, is the one
 that ideal 8-bit codes of the same sine give (67.40 dBc on the codes alone, about 0.3 dB more
@@ -161,12 +164,14 @@ bench). The time runs from the falling CLK edge to the last entry of IOUTP into 
 
 | corner | 0 to 255 | 255 to 0 | gate crossing of U8 | least cascode margin of U8 |
 |---|---|---|---|---|
-| tt | 6.41 ns | 6.28 ns | 68 mV | 206 mV |
-| slow | 7.16 ns | 6.99 ns | 42 mV | 86 mV |
-| fast | 5.80 ns | 5.69 ns | 115 mV | 340 mV |
+| tt | 6.41 ns | 6.28 ns | 70 mV | 206 mV |
+| slow | 7.16 ns | 6.99 ns | 46 mV | 86 mV |
+| fast | 5.80 ns | 5.68 ns | 118 mV | 341 mV |
 
-From the settling runs of the `signoff run` of `.ci/run` on commit 30f13bc, extracted
-unary cells.
+From the settling runs of the `signoff run` of `.ci/run` on commit 6d33a67, extracted
+unary cells. The plot is from the settling run at slow of commit 30f13bc, whose deck set its
+steps before the charge tolerance was loosened; its times agree with this run's within
+0.002 ns at tt and slow.
 
 ![full-scale step at the slow corner, extracted unary cells (settling/slow)](settling_slow.png)
 
@@ -237,10 +242,12 @@ leakage (`make scan-power`, `--at temp=105` for the last).
 
 ## Mismatch
 
-`make mismatch` runs linearity, testmode and disturbance on ten fixed-seed dies at tt and at
-the slow corner, on the extracted unary cells, with the test mode driven through the scan
-controller's RTL. Seed n is one die at both corners. The run was made on commit 189e8b9,
-whose drivers were twice their final width. The static decks of that run held every driver
+`make mismatch` runs linearity, testmode, disturbance and the model bench on ten fixed-seed
+dies at tt and at the slow corner, on the extracted unary cells, with the test mode driven
+through the scan controller's RTL. Seed n is one die at both corners. The run below was made
+on commit 189e8b9, before the model bench was added to the target, so it has no model
+figures, and it was not rerun on the current decks. That commit's drivers were twice their
+final width. The static decks of that run held every driver
 still, and the CI run of commit 30f13bc repeats seeds 1 and 2 at tt and slow to every printed digit, with
 transfer curves within 0.000005 LSB of that run's at every code. No die failed a row. The
 disturbance rejection of seed 7 comes within 2.7 dB of its 40 dB limit at the slow corner.

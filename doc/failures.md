@@ -169,10 +169,45 @@ it takes another; the model bench takes its two reading passes in one sweep, the
 the run's supply and temperature. The clocked decks run on KLU where it converges, change
 reset and code with the falling clock edge, and drop the idle updates before the first code.
 The run of record still missed the 120 CPU-minute budget and the 7-minute cap on function
-at the slow corner and on power (README, Run time).
+at the slow corner and on power (README, Run time). On a slower machine the same benches
+took about 1.4 times as long (function 10.7 minutes at the slow corner, power 13.4, the model
+bench 7.5). The model bench then lost its second reading pass and most of its Icarus time,
+function its lead-in edges and half its iterations, and power all but one sine cycle; the
+whole run still misses the budget there (README, Run time).
 
 ## KLU without an operating point
 On KLU at its default pivot threshold, ngspice found no operating point of the function and
 power decks and fell back to a transient one. A pivot threshold of 0.1 (pivrel) finds it.
 The settling deck stays on the sparse solver: at its 50 ps steps KLU's Newton iterations
 failed again and again and the run took twice as long.
+
+## Edge transient's step guard
+The model bench's edge transient held a 20 ps maximum step over all of its 10.5 ns. A
+windowed sine on 1 fF, as in the settling deck, was to hold that step only from 0.6 ns
+before each falling CLK crossing to 1.5 ns after it. The first try kept 7.7 ps steps to the
+end of the run, because a B source's pwl extrapolates past its last point; a flat stretch
+now ends the window. A pwl voltage source for the window cost four or five short steps at
+each of its breakpoints, so the window is a B source, which sets none. With two phases the
+charge tolerance on 1 fF let the step vary by 12 % over a period: steps reached 20.5 ps at 5
+GHz and 20.3 ps at 5.25 GHz, and one time point in five was rejected. Four phases at 5.25
+GHz vary it by 3 %, and the bench now stops if a step in a window passes 20 ps. A longest
+step of 0.2 ns outside the windows moved output_pf by 0.13 %, so it is 0.1 ns. The gain was
+small, 150 to 129 s at the slow corner: ngspice's own error control at the rising CLK and
+code edges already holds the step at 1 to 20 ps outside the windows. KLU, tried again with
+rshunt, stopped on a singular matrix at gp_u14 after 27 time points.
+
+## Compliant reference without an operating point
+With the IREF source given a compliance, 20 uA times tanh of the pin voltage over 50 mV, the
+settling deck on the sparse solver found no operating point (gmin and source stepping
+failed) and ran on past 10 minutes from a transient one. Initial values for IREF, vbu and
+vbc did not help. The same source works in the static decks, headroom, disturbance, the step
+bench and the KLU decks. The compliant sink draws nothing at 0 V, so the bias has a
+zero-current state that a DC solution can reach (design review, finding 29). Settling keeps
+the ideal source.
+
+## Looser charge tolerance
+At chgtol 1e-12 the function deck read every code within 0.0003 LSB of before, but U8's gate
+crossing moved from 40 to 74 mV, a wrong switching waveform, so function runs at 1e-13 with
+trtol 14 (crossing 45 mV). At 1e-13 the idle scan deck read 12.5 % low (0.972 against 1.110
+uW), since its draw is all switching current that coarser steps sample too thinly, so both
+power decks keep the default tolerances.
