@@ -95,7 +95,10 @@ every operating point (design review, case 36), with SFDR of 61.3 to 67.7 dBc an
 within 0.005 LSB. Linearity and testmode at slow and fast on dies 1 and 2 met every row, but
 die 2 reads 0.315 LSB of INL after trim at slow and 0.298 LSB at fast, past the stretch row
 of 0.25 LSB. Dies 2 and 3 read 0.31 to 0.32 LSB at slow in the model bench, and their bowed
-curves give the spurs of 61.5 and 61.3 dBc at 9.79 MHz.
+curves give the spurs of 61.5 and 61.3 dBc at 9.79 MHz. Disturbance on dies 1 and 2 read 50.3
+to 59.8 dB at slow and fast. The edge transient of model/slow_sample_1 of this run was read:
+its steps stay at 18.5 ps or less inside both fine windows, U8's gates cross at 57 mV and 5
+mV, and each cell's current has left its old output before the window ends.
 
 The fast transfer curves agree with one .dc sweep of the codes within 0.00002 LSB at every
 code at the slow corner, seeds 1 and 2 (`make linearity-direct CORNER=slow` on commit
