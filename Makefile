@@ -12,10 +12,13 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 all: core synth layout
 
-core: spice/core.sp spice/bectrim.sp spice/bectrim_analog.sp benches/normal_levels.sp
+core: spice/core.sp spice/array.sp spice/bectrim.sp spice/bectrim_analog.sp benches/normal_levels.sp
 
 spice/core.sp: spice/core.py
 	python3 spice/core.py core > $@
+
+spice/array.sp: spice/core.py
+	python3 spice/core.py array > $@
 
 spice/bectrim.sp: spice/core.py
 	python3 spice/core.py bectrim > $@

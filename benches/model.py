@@ -8,9 +8,12 @@ import numpy
 from linearity import SWEEP, cell_sweeps, trim_die
 from model_figures import driver_edges, scaled_units, slope, spread, unit_currents
 from spectrum import inl_agreement, read_waveform, sfdr_dbc, spurs
-from static_deck import ROOT, deck, start, state
+from static_deck import ROOT, deck, rtl_levels, start, state
 from tester import CELLS
 from transfer import transfer_curve
+
+# spice/ is on the path from static_deck
+from core import CELLS as CORE_CELLS, driver  # noqa: E402
 
 vdd = float(os.environ["SIGNOFF_VDD"])
 temp = float(os.environ["SIGNOFF_TEMP"])
@@ -30,9 +33,9 @@ FIT_VOLTS = 0.22
 # edge transient: the code goes to 255 while CLK is high and passes on the falling edge at 1.5 ns, then back to 0
 # through the falling edge at 6.5 ns
 EDGES = (1.5e-9, 6.5e-9)
+CELL_NAMES = [name for name, _, _ in CORE_CELLS]
 CLOCK = "pwl(0 0 0.2n 0 0.4n {v} 1.5n {v} 1.7n 0 5.5n 0 5.7n {v} 6.5n {v} 6.7n 0)"
 CODE = "pwl(0 0 0.6n 0 0.8n {v} 5.8n {v} 6n 0)"
-CODE_NETS = [f"cell{index}" for index in range(len(CELLS))]
 WINDOW = (-0.5e-9, 3.8e-9)
 STOP = 10.5e-9
 # The step stays at 20 ps or finer only from 0.6 ns before each falling CLK crossing to 1.5 ns after it, where the
@@ -49,13 +52,17 @@ LONGEST_STEP = 0.1e-9
 
 def edge_deck(selection):
     """A transient of the drivers and cells of the trimmed die through both full-scale edges, and its vectors by
-    name. It is a static deck's own text with clock, code and analysis replaced, so that it has the static decks'
-    top and instance order and is the same die."""
-    text = deck([state(vdd, 0, selection)], vdd, (temp,), "bectrim driver edges")
+    name. It is a static deck's own text with clock, gate levels and analysis replaced, and the drivers added after
+    every other device, so that it has the static decks' instance order and is the same die."""
+    point = state(vdd, 0, selection)
+    text = deck([point], vdd, (temp,), "bectrim driver edges")
     if ".control" not in text:
         sys.exit("the static deck has no control section to replace")
-    # the cells sit in the core, directly or inside the logic-free top
-    core = "xanalog.xcore." if "bectrim_analog" in text else "xcore."
+    tm = vdd * rtl_levels[point["scan"][0]]["tm"]
+    if tm != 0:
+        sys.exit("the scan controller holds test mode in the normal vector")
+    # code 0 in normal mode: each cell's gp high and gn low
+    held = {f"gp_{name.lower()}": vdd for name in CELL_NAMES} | {f"gn_{name.lower()}": 0.0 for name in CELL_NAMES}
     lines = []
     replaced = set()
     for line in text[:text.index(".control")].splitlines():
@@ -64,17 +71,21 @@ def edge_deck(selection):
             # clock and code through 50 ohm with 0.2 ns edges
             lines += [f"vclock clock_source 0 {CLOCK.format(v=f'{vdd:g}')}", "rclock clock_source CLK 50"]
             replaced.add("CLK")
-        elif len(words) == 4 and words[0] == f"v{words[1]}" and words[1] in CODE_NETS:
-            index = CODE_NETS.index(words[1])
-            lines += [f"vcode{index} code_source{index} 0 {CODE.format(v=f'{vdd:g}')}",
-                      f"rcode{index} code_source{index} {words[1]} 50"]
-            replaced.add(words[1])
+        elif len(words) == 4 and words[0].lower() == f"v{words[1].lower()}" and words[1].lower() in held:
+            if float(words[3]) != held[words[1].lower()]:
+                sys.exit(f"the static deck holds {words[1]} at {words[3]} V at code 0")
+            replaced.add(words[1].lower())
         else:
             lines.append(line)
         if words[:2] == ["rref", "IREF"]:
             lines.append("cref IREF VSSA 2p")
-    if replaced != {"CLK", *CODE_NETS}:
-        sys.exit("the static deck does not hold CLK and every cell input at a constant level")
+    if replaced != {"CLK", *held}:
+        sys.exit("the static deck does not hold CLK and every switch gate at a constant level")
+    lines += ["", "* drivers, after every other device so that the array and load keep their mismatch numbers",
+              f"vtm tm 0 {tm:g}"]
+    for index, name in enumerate(CELL_NAMES):
+        lines += [f"vcode{index} code_source{index} 0 {CODE.format(v=f'{vdd:g}')}",
+                  f"rcode{index} code_source{index} cell{index} 50", driver(index, name)]
     # The window is a B source's pwl, which sets no breakpoints: each costs four or five short steps after it. That
     # pwl extrapolates past its last point, so a flat stretch ends it.
     window = [0, 0]
@@ -89,8 +100,8 @@ def edge_deck(selection):
                "load_n": "i(vload_n)"}
     for cell in CELLS:
         name = cell.name.lower()
-        vectors |= {f"gp_{name}": f"v({core}gp_{name})", f"gn_{name}": f"v({core}gn_{name})",
-                    f"p_{name}": f"i(v.{core}vsense_p_{name})", f"n_{name}": f"i(v.{core}vsense_n_{name})"}
+        vectors |= {f"gp_{name}": f"v(gp_{name})", f"gn_{name}": f"v(gn_{name})",
+                    f"p_{name}": f"i(v.xcore.vsense_p_{name})", f"n_{name}": f"i(v.xcore.vsense_n_{name})"}
     lines += [".control", "set num_threads=1", f"option method=gear reltol=1e-4 temp={temp:g}",
               "set wr_singlescale", f"save {' '.join(vectors.values())}", f"tran 2p {STOP:g} 0 {LONGEST_STEP:g}",
               f"wrdata edges.txt {' '.join(vectors.values())}", ".endc", ".end"]

@@ -102,8 +102,6 @@ set num_threads=1
 * chgtol 1e-13 coarsens the steps outside the windows; the guard's capacitors are ten times the size
 * that held 50 ps at the default, so the windows keep their step
 option method=gear reltol=1e-4 chgtol=1e-13
-op
-let cascode_vdsat = @n.xbectrim.xcore.xb3.xcascode.nsg13_lv_pmos[vdss]
 save v(IOUTP) v(CLK) v(xbectrim.xcore.gp_U8) v(xbectrim.xcore.gn_U8) v(xbectrim.xcore.xu8.cascode_source) v(xbectrim.xcore.xu8.cascode_drain)
 tran 10p 130n 0 2n
 meas tran clock_high max v(CLK)
@@ -138,7 +136,10 @@ if crossing_down_v > crossing_v
 end
 let cascode_vsd = v(xbectrim.xcore.xu8.cascode_source) - v(xbectrim.xcore.xu8.cascode_drain)
 meas tran cascode_least min cascode_vsd from=18n to=129n
-let cascode_margin_mv = 1000 * (cascode_least - op1.cascode_vdsat)
+* B3's cascode at the run's last point, settled at code 0 as at the operating point; an op of its own
+* took a second operating point
+let cascode_vdsat = @n.xbectrim.xcore.xb3.xcascode.nsg13_lv_pmos[vdss]
+let cascode_margin_mv = 1000 * (cascode_least - cascode_vdsat)
 print time_ns time_up_ns time_down_ns crossing_v cascode_margin_mv tail_lsb
 wrdata waveform.txt v(IOUTP) v(xbectrim.xcore.gp_U8) v(xbectrim.xcore.gn_U8)
 .endc

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "spice"))
 
-from core import analog_ports  # noqa: E402
+from core import CELLS as CORE_CELLS, array_ports  # noqa: E402
 from scan_levels import scan_levels  # noqa: E402
 from tester.plan import CELLS, SELECT_BITS, default_selection  # noqa: E402
 from tester.scan import normal_vector, reading_vector  # noqa: E402
@@ -18,9 +18,9 @@ from transfer import CELL_COUNT, steered  # noqa: E402
 
 TEST_VOLTS = 0.1
 
-# A driver flipping in a .dc step leaves Newton without limiting on the kit's OSDI devices, and
-# ngspice falls back to gmin stepping at nearly every code. A 3 Tohm shunt on every node (0.4 pA
-# at most, 2e-7 of a unit) took a 40-code sweep from 290 to 75 iterations a point.
+# While the static decks held the drivers, a driver flipping in a .dc step left Newton without limiting on the
+# kit's OSDI devices, and ngspice fell back to gmin stepping at nearly every code. A 3 Tohm shunt on every node
+# (0.4 pA at most, 2e-7 of a unit) took a 40-code sweep from 290 to 75 iterations a point.
 OPTIONS = f"reltol={os.environ.get('BECTRIM_RELTOL', '1e-6')} rshunt=3e12"
 # KLU takes a fifth off a static sweep. It breaks .noise and stops the edge deck's transient on a singular matrix
 # at the kit's noise nodes, so those keep Sparse.
@@ -56,13 +56,25 @@ def shift(states, name):
         rtl_levels.update(zip(vectors, scan_levels(vectors, folder)[1]))
 
 
+def gate_levels(code, tested, vdd):
+    """A driver's outputs while CLK is low and its latch passes d: in normal mode gp low and gn high steer the cell
+    to IOUTP, the reverse to IOUTN; in test mode both stay high."""
+    if tested:
+        return vdd, vdd
+    return (0.0, vdd) if code else (vdd, 0.0)
+
+
 def resolved(point):
-    """Every core input's level at one point, in the order of its sources."""
+    """Every input level of the array at one point, in the order of its sources."""
     vector, vdd = point["scan"]
     bits = rtl_levels[vector]
-    result = {"tm": vdd * bits["tm"]}
+    result = {}
+    for index, (name, _, _) in enumerate(CORE_CELLS):
+        code = point[f"cell{index}"]
+        if code not in (0.0, vdd):
+            sys.exit(f"cell{index} at {code:g} V, neither rail of {vdd:g} V")
+        result[f"gp_{name}"], result[f"gn_{name}"] = gate_levels(code == vdd, bits["tm"] == 1, vdd)
     for index in range(CELL_COUNT):
-        result[f"cell{index}"] = point[f"cell{index}"]
         result[f"tstb{index}"] = vdd * bits[f"tstb{index}"]
         result[f"prkb{index}"] = vdd * bits[f"prkb{index}"]
     for bit in range(SELECT_BITS):
@@ -121,21 +133,23 @@ def sources(states):
 
 
 def netlist(states, vdd, title):
-    """The static decks' top with one source a core input over the points of states, already resolved."""
+    """The static decks' top with one source an array input over the points of states, already resolved. The array
+    is the core without its drivers, whose outputs sit at the rails while CLK is low; held by sources, they took a
+    quarter off the readings deck's time."""
     held = "held_p" in states[0]
-    ports = [{"IOUTP": "core_p", "IOUTN": "core_n"}.get(port, port) for port in analog_ports()]
+    ports = [{"IOUTP": "core_p", "IOUTN": "core_n"}.get(port, port) for port in array_ports()]
     lines = [title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
-             f".include {ROOT / 'spice' / 'core.sp'}", f".include {ROOT / 'spice' / 'bectrim_analog.sp'}", ""]
+             f".include {ROOT / 'spice' / 'array.sp'}", ""]
     # A reference has compliance: within 4 ppm of 20 uA from 0.33 V up, where the pin sits at every corner, and no
     # current at 0 V. An ideal source drove IREF far off wherever Newton lost the bias (design review, finding 36).
     lines += [f"vdda VDDA 0 {vdd:g}", "vssa VSSA 0 0", "biref IREF VSSA i = 20u * tanh(v(IREF, VSSA) / 50m)",
               "rref IREF VSSA 100meg", "vclk CLK 0 0", "vindex index 0 0", ""]
     lines += sources(states)
     lines.append("")
-    lines.append("xanalog")
+    lines.append("xcore")
     for start in range(0, len(ports), 12):
         lines.append("+ " + " ".join(ports[start:start + 12]))
-    lines.append("+ bectrim_analog")
+    lines.append("+ array")
     lines += ["vsense_p core_p IOUTP 0", "vsense_n core_n IOUTN 0", "xload load_p load_n VSSA load",
               "vload_p IOUTP load_p 0", "vload_n IOUTN load_n 0", "cpad_p IOUTP VSSA 2p", "cpad_n IOUTN VSSA 2p",
               f"vtest IOUT_TEST VSSA {TEST_VOLTS}", "vdump DUMP VSSA 0", ""]
@@ -148,7 +162,7 @@ def netlist(states, vdd, title):
 def columns(held):
     names = ["v(index)", "i(vsense_p)", "i(vtest)"]
     if held:
-        names += ["i(vload_p)"] + [f"i(v.xanalog.xcore.vsense_p_{cell.name.lower()})" for cell in CELLS]
+        names += ["i(vload_p)"] + [f"i(v.xcore.vsense_p_{cell.name.lower()})" for cell in CELLS]
     return names
 
 

@@ -27,15 +27,14 @@ for cell in CELLS:
     test.append(state(vdd, selection=base, address=cell.address))
     test += [state(vdd, selection=toggled(cell, unit), address=cell.address) for unit in range(cell.spares)]
 
-currents = simulate({
-    "normal": (normal, vdd, (temp,), "bectrim normal-mode contributions"),
-    "test": (test, vdd, (temp,), "bectrim test-mode readings"),
-})
-currents = {name: by_temp[temp] for name, by_temp in currents.items()}
-full = currents["normal"][0][0]
+# one sweep for both modes, at one supply and temperature, so one operating point
+rows = simulate({"spares": (normal + test, vdd, (temp,), "bectrim normal-mode contributions and test-mode readings")})
+rows = rows["spares"][temp]
+full = rows[0][0]
 mean_unit = full / 255
 
-readings, contributions = spare_readings([row[1] for row in currents["test"]], [row[0] for row in currents["normal"]])
+readings, contributions = spare_readings([row[1] for row in rows[len(normal):]],
+                                        [row[0] for row in rows[:len(normal)]])
 worst = read_error(readings, contributions, mean_unit).worst_pct
 
 print(f"read_error_pct = {worst:.5f}")

@@ -6,7 +6,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import static_deck  # noqa: E402
-from static_deck import read, session, sources, staged, state  # noqa: E402
+from static_deck import gate_levels, read, session, sources, staged, state  # noqa: E402
 from tester.plan import SELECT_BITS  # noqa: E402
 from transfer import CELL_COUNT  # noqa: E402
 
@@ -64,6 +64,29 @@ def test_sources_hold_or_follow_the_index():
     assert lines[2] == "btstb0 tstb0 0 v = pwl(v(index), -0.3, 0, 0.3, 0, 0.7, 1, 1.3, 1)"
 
 
+def test_gate_levels_follow_the_driver():
+    assert gate_levels(True, False, 1.2) == (0.0, 1.2)
+    assert gate_levels(False, False, 1.2) == (1.2, 0.0)
+    assert gate_levels(True, True, 1.08) == (1.08, 1.08)
+    assert gate_levels(False, True, 1.32) == (1.32, 1.32)
+
+
+def test_normal_mode_steers_each_cell_by_its_code(monkeypatch):
+    bits = {"tm": 0} | {f"{line}{index}": 1 for line in ("tstb", "prkb") for index in range(CELL_COUNT)}
+    bits |= {f"{line}{bit}": 0 for line in ("sel", "selb") for bit in range(SELECT_BITS)}
+    # code 17: B0 and U1 to IOUTP, the rest to IOUTN
+    point = state(1.2, 17)
+    monkeypatch.setitem(static_deck.rtl_levels, point["scan"][0], bits)
+    levels = static_deck.resolved(point)
+    assert (levels["gp_B0"], levels["gn_B0"]) == (0.0, 1.2)
+    assert (levels["gp_U1"], levels["gn_U1"]) == (0.0, 1.2)
+    assert (levels["gp_B1"], levels["gn_B1"]) == (1.2, 0.0)
+    assert (levels["gp_U2"], levels["gn_U2"]) == (1.2, 0.0)
+    point["cell3"] = 0.6
+    with pytest.raises(SystemExit, match="cell3"):
+        static_deck.resolved(point)
+
+
 @pytest.fixture
 def decks(monkeypatch, tmp_path):
     """Two decks of two points at unlike supplies and temperatures, the second at two temperatures; every scan
@@ -96,7 +119,9 @@ def test_session_gives_each_deck_its_own_supply_and_temperature(decks):
     assert control[hot + 4].startswith("wrdata hot.txt v(index) i(vsense_p) i(vtest)")
     # each deck's levels are made at its own supply: test mode at 1.08 V, then at 1.32 V
     levels = "-0.3, 1.08, 0.3, 1.08, 0.7, 1.08, 1.3, 1.08, 1.7, 1.32, 2.3, 1.32, 2.7, 1.32, 3.3, 1.32"
-    assert f"btm tm 0 v = pwl(v(index), {levels})" in lines
+    assert f"bgp_B0 gp_B0 0 v = pwl(v(index), {levels})" in lines
+    assert f"bgn_U15 gn_U15 0 v = pwl(v(index), {levels})" in lines
+    assert not any(line.split()[:1] in (["vtm"], ["btm"], ["vcell0"], ["bcell0"]) for line in lines)
     assert "biref IREF VSSA i = 20u * tanh(v(IREF, VSSA) / 50m)" in lines
     assert not any(line.startswith("iref ") for line in lines)
 

@@ -240,9 +240,10 @@ bench's margins moved by at most 0.001 mV.
 | binary1, 2, 4, 8 | spice/binaryN.sp | 2w selectable units, cascode and quad scaled with weight, dummy gates on gp and gn |
 | driver | spice/driver.sp | latched low-crossing driver of one data pair, both switches off in test mode |
 | load | spice/load.sp | two 400 ohm rppd resistors to VSSA |
-| core | spice/core.sp | bias, 19 drivers and 19 cells with a 0 V sense source at each cell output and estimated wire loads outside the cells (made by spice/core.py) |
+| core | spice/core.sp | bias and 19 cells with a 0 V sense source at each cell output, then 19 drivers, and estimated wire loads outside the cells (made by spice/core.py) |
+| array | spice/array.sp | the core without its drivers, each cell's gp and gn a port, for the static benches and headroom (made by spice/core.py) |
 | bectrim | spice/bectrim.sp | core and datapath, in that order, with the scan controller's outputs as ports (made by spice/core.py) |
-| bectrim_analog | spice/bectrim_analog.sp | the core alone with bectrim's own wiring from the scan controller's outputs, for the static benches (made by spice/core.py) |
+| bectrim_analog | spice/bectrim_analog.sp | the core alone with bectrim's own wiring from the scan controller's outputs, for the noise bench (made by spice/core.py) |
 | datapath | rtl/datapath.sv | input register and thermometer decoder, synthesised to sg13g2_stdcell |
 | scan_controller | rtl/scan_controller.sv | scan and shadow registers behind two sg13g2_lgcp_1 clock gates, address decoder |
 | bectrim_logic | rtl/logic.sv | datapath and scan controller, the design of the OpenROAD flow |
@@ -342,8 +343,14 @@ and every other cell has prkb low; any other address parks every cell. Bits with
 group follow the tester's manual (bectrim tester, Cells).
 
 The static benches take each state as the tester writes it, shift it through the RTL in
-Icarus (benches/scan_levels.py, rtl/scan_levels_tb.sv) and drive bectrim_analog with the
-levels the shadow register then holds. A swap of the tst and prk buses in the wiring, or a
+Icarus (benches/scan_levels.py, rtl/scan_levels_tb.sv) and drive the array with the
+levels the shadow register then holds, and each cell's gp and gn with the levels that its
+driver holds while CLK is low: gp low and gn high for a code bit of 1 in normal mode, the
+reverse for 0, both high in test mode. The drivers are the last devices of the core, so the
+array draws the same mismatch numbers as the core for every other device; the model's edge
+transient adds them to the static decks' netlist after the load, and the clocked decks
+simulate them in the core. Held by sources, the gates took a quarter off a reading deck's time
+(slow, seed 1: 66.7 s with the drivers, 49.9 s without, on one thread). A swap of the tst and prk buses in the wiring, or a
 scan order read differently by the tester and the RTL, fails the test_reading row (design
 review, case 9).
 
@@ -422,7 +429,7 @@ session on KLU, one sweep a deck, so that the kit's models and the netlist are r
 Where a point moves a cell onto or off IOUT_TEST or DUMP, the sweep passes through two staged
 points first: the cell's unit selects move, then its path gates go half way, so that Newton
 never sees a cell leave one path while it takes another. A move between IOUTP and IOUTN, a
-driver flip, is not staged. The staged points are not read. Every deck has one supply and
+flip of a cell's gates, is not staged. The staged points are not read. Every deck has one supply and
 sets its own temperature and VDDA before its own sweep, whose first point is an operating
 point of its own, and writes `v(index)` beside its currents; a file whose indices are not its
 deck's own stops the run.
@@ -435,7 +442,7 @@ to IOUTP, then with every cell steered to IOUTN (IOUTN held at full scale less I
 reads each cell's sense source and the load's. benches/transfer.py then solves every code
 where the summed cell currents, the off switches' leakage included, meet the load's own I-V.
 Each sweep runs with every cell steered away first, rising, then steered to IOUTP, falling,
-so the drivers flip once, at one held voltage. Mismatch is drawn per instance in netlist order, so every
+so the gates flip once, at one held voltage. Mismatch is drawn per instance in netlist order, so every
 deck of a run is written from one core in one order. Each run stops unless every cell's
 swept current at 0.1 V lies within 1 % of a unit of its test-mode reading in the same deck,
 and a deck of the same make repeats the trim's own readings to within 1 % of a unit, which
