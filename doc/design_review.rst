@@ -212,11 +212,11 @@ cost, with single-line mutations of the measurement code and dies that CI does n
        reach. Tried on the model first: B3 at 0.85 of its current gave 54.1 dBc and at 0.71
        48.5 dBc (tt, seed 2). A binary8 switch quad at ten times its width, also tried,
        missed the 2 dB margin at the slow corner (54.0 dBc).
-     - The fault fails ``sfdr`` at every corner and seed: 48.0 and 48.6 dBc at tt, 46.0 and
-       46.6 at slow, 49.6 and 50.4 at fast (seeds 1 and 2), on a copy with the patch
-       applied, in the run of record of commit 6d33a67. ``model_agreement`` still passes
-       under it (0.0003 to 0.0036 LSB), since model and transistors see the same short
-       cell.
+     - The fault fails ``sfdr`` at every corner and seed: 48.7 and 48.5 dBc at tt, 46.7 and
+       46.5 at slow, 50.4 and 50.3 at fast (seeds 1 and 2), on a copy with the patch
+       applied, in the run of record of commit e435ab5 (46.0 to 50.4 dBc on the dies of
+       commit 6d33a67, where ``model_agreement`` still passed under it, 0.0003 to 0.0036
+       LSB, since model and transistors see the same short cell).
    * - 26
      - CI does not fit a two-core machine: a clean-clone run beside two other simulations
        took 1 h 26 min and 347 CPU-minutes, and signoff runs as many simulations as there
@@ -229,8 +229,10 @@ cost, with single-line mutations of the measurement code and dies that CI does n
        a fine step only around its judged edges. The model fault is a static slip.
      - The run of record (README, Run time): a clean clone as ``taskset -c 0,1 bash
        .ci/run``, green in 84 min 45 s and 148 CPU-minutes, down from 347 (commit 0910ec1).
-       On commit 6d33a67, on a slower machine, green in 1 h 31 min 24 s and 158 CPU-minutes. Not
-       yet within the budget of finding 28.
+       On commit 6d33a67, on a slower machine, green in 1 h 31 min 24 s and 158 CPU-minutes.
+       On commit e435ab5, whose static decks hold the switch gates at their drivers' levels
+       in place of the drivers, green in 1 h 5 min 46 s and 114.4 CPU-minutes, within the
+       budget of finding 28.
    * - 28
      - A budget of 90 CPU-minutes cannot be reached: the first 100 ns of the function deck
        took 89 s on KLU, so its 460 ns cost 6 to 7 minutes a corner, and the benches of the
@@ -239,12 +241,11 @@ cost, with single-line mutations of the measurement code and dies that CI does n
      - high
      - The budget is 120 CPU-minutes for the whole run, under 75 minutes on two cores, and
        no run over 7 minutes alone.
-     - The run of record of commit 6d33a67: missed, 158 CPU-minutes and 1 h 31 min 24 s on two
-       cores of a machine on which unchanged benches take 1.1 to 1.3 times as long as on
-       that of commit 0910ec1 (148 CPU-minutes, 84 min 45 s). No run takes over 7 minutes
-       now (function 6.5 at most, settling 6.3, power 5.1); the model bench takes 4.0 to
-       5.4 minutes against its aim of 2, and the six model runs of the model fault take
-       29 min 53 s of the wall time.
+     - The run of record of commit e435ab5 (README, Run time): met, 114.4 CPU-minutes and
+       1 h 5 min 46 s on two cores with nothing else running; the longest run is settling
+       at slow, 6.4 minutes. The model bench takes 3.3 to 4.0 minutes against its aim of 2,
+       and the six model runs of the model fault 20 min 8 s of the wall time. Commit
+       6d33a67 missed it, 158 CPU-minutes and 1 h 31 min 24 s.
    * - 32
      - The shared-session code had no test, and a written file was not tied to its deck.
        Swapping the two reading passes' supplies, making the passes an inner temperature
@@ -286,10 +287,12 @@ cost, with single-line mutations of the measurement code and dies that CI does n
        and each cell's units at the run's corner are scaled to that cell's own test-mode
        reading with its trimmed selection, taken in the sweep deck's guard points. The
        edge transient holds its fine step only around the two edges, and the model runs
-       in Icarus with each cell's current cached, a tenth of the instructions.
-     - The run of record of commit 6d33a67 (README, Run time): the model bench at 4.0 to
-       5.4 minutes a run, the fault phase 29 min 53 s on two cores. Missed: the model bench's
-       aim of 2 minutes.
+       in Icarus with each cell's current cached, a tenth of the instructions. Its static
+       decks hold the switch gates at their drivers' levels, a quarter less time.
+     - The run of record of commit e435ab5 (README, Run time): the model bench at 3.3 to
+       4.0 minutes a run, the fault phase 20 min 8 s on two cores (29 min 53 s on commit
+       6d33a67). Missed: the model bench's aim of 2 minutes; its edge transient is more
+       than half of it.
    * - 36
      - On one die in eight that CI does not draw, at ss, 1.08 V, -40 C, the model bench's
        reading deck found no operating point where its second pass jumps from 27 C and

@@ -29,7 +29,7 @@ the spectrum. The tester procedure (tester/) trims each die through the scan reg
 ## Results
 
 Each figure is the worst over the corners and mismatch samples that the row names, from the
-`signoff run` of `.ci/run` on commit 6d33a67, run on a clean clone on two cores (Run time). The
+`signoff run` of `.ci/run` on commit e435ab5, run on a clean clone on two cores (Run time). The
 fifteen unary cells are the extracted layout (capacitance only) in every transistor run; the
 bias, binary cells, drivers and load are schematics with estimated wire loads. The corners
 are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs resistors) and fast (ff, 1.32 V, 105 C, bcs
@@ -41,17 +41,17 @@ resistors). Rows marked project are the project's own.
 | function | at most 0.5 LSB | 0.017 LSB | slow | extracted unary cells | function/slow |
 | headroom | at least 0 mV | 40.7 mV | slow | extracted unary cells | headroom/slow |
 | bias_headroom (project) | at least 0 mV at -40, 27 and 105 C | 40.4 mV | slow, 27 C | extracted unary cells | headroom/slow_temp_27 |
-| inl_after_trim | at most 0.5 LSB | 0.173 LSB | tt, seed 1 | extracted unary cells | linearity/tt_sample_1 |
-| inl_after_trim_stretch | at most 0.25 LSB (stretch) | 0.173 LSB | tt, seed 1 | extracted unary cells | linearity/tt_sample_1 |
-| inl_drift | at most 0.15 LSB | 0.025 LSB | tt, seed 2 | extracted unary cells | linearity/tt_sample_2 |
-| test_reading | at most 1 % | 0.277 % | slow, seed 1 | extracted unary cells | testmode/slow_sample_1 |
+| inl_after_trim | at most 0.5 LSB | 0.157 LSB | slow, seed 2 | extracted unary cells | linearity/slow_sample_2 |
+| inl_after_trim_stretch | at most 0.25 LSB (stretch) | 0.157 LSB | slow, seed 2 | extracted unary cells | linearity/slow_sample_2 |
+| inl_drift | at most 0.15 LSB | 0.034 LSB | tt, seed 2 | extracted unary cells | linearity/tt_sample_2 |
+| test_reading | at most 1 % | 0.185 % | slow, seed 2 | extracted unary cells | testmode/slow_sample_2 |
 | disturbance | at least 40 dB | 46.8 dB | slow, seed 2 | extracted unary cells | disturbance/slow_sample_2 |
 | settling | at most 12 ns | 7.16 ns | slow | extracted unary cells | settling/slow |
 | power | at most 1.8 mW | 0.916 mW | tt | extracted unary cells, logic on cell SPICE | power/tt |
-| sfdr | at least 56 dBc | 67.65 dBc | slow, seed 1 | model | model/slow_sample_1 |
-| sfdr_stretch | at least 60 dBc (stretch) | 67.65 dBc | slow, seed 1 | model | model/slow_sample_1 |
-| model_agreement | at most 0.1 LSB | 0.003 LSB | slow, seed 2 | model, extracted unary cells | model/slow_sample_2 |
-| driver_skew (project) | at most 20 ps | 33.5 ps, not met | slow, seed 2 | extracted unary cells | model/slow_sample_2 |
+| sfdr | at least 56 dBc | 67.53 dBc | slow, seed 2 | model | model/slow_sample_2 |
+| sfdr_stretch | at least 60 dBc (stretch) | 67.53 dBc | slow, seed 2 | model | model/slow_sample_2 |
+| model_agreement | at most 0.1 LSB | 0.006 LSB | slow, seed 2 | model, extracted unary cells | model/slow_sample_2 |
+| driver_skew (project) | at most 20 ps | 40.6 ps, not met | slow, seed 2 | extracted unary cells | model/slow_sample_2 |
 | logic_bench | 0 | 0 failures of 5,238 checks | | RTL and synthesised netlist | logic/tt |
 | logic_reset | 0 | 0 unknown outputs | | RTL and synthesised netlist | logic/tt |
 | flow_route | 0 | 0 | | OpenROAD flow | flow/tt |
@@ -62,43 +62,46 @@ resistors). Rows marked project are the project's own.
 
 driver_skew is the one row not met. It stands in signoff/pending with its best figure after
 four recorded attempts (Design failures, Driver mismatch over the skew budget): the drivers'
-own mismatch spreads their gate crossings over 31 to 34 ps at the slow corner, and twice the
-width, which brought that to 21.7 ps, moved the unary cell's current at the rising CLK edge
-past its step row at the fast corner. The spectrum shows no trace of it: every corner and
-sample reads 67.65 to 67.68 dBc, with the largest spur where ideal 8-bit codes put it
-(8.46 MHz) or, at slow seed 1, at 9.79 MHz.
+own mismatch spreads their gate crossings over 39 and 41 ps at the slow corner on CI's two
+dies (28 and 31 ps on two dies of seed 11), and twice the width, which brought that to 21.7
+ps, moved the unary cell's current at the rising CLK edge past its step row at the fast
+corner. The spectrum shows no trace of it: every corner and sample reads 67.53 to 67.65 dBc,
+with the largest spur where ideal 8-bit codes put it (8.46 MHz) or, at slow seed 2, at 14.69
+MHz.
 
-model_agreement fell from 0.070 to 0.003 LSB in this run because the model's cells now carry
-each trimmed cell's own test-mode reading at the run's corner, taken in the cell sweep deck
-(Model). The sums of per-unit readings that it used before fall 1 to 3 % of a unit short
+model_agreement reads 0.0003 to 0.0055 LSB, where it read up to 0.070 LSB before the run of
+record of commit 6d33a67, because the model's cells carry each trimmed cell's own test-mode
+reading at the run's corner, taken in the cell sweep deck (Model). The sums of per-unit readings that it used before fall 1 to 3 % of a unit short
 each (design review, case 2), and that shortfall was most of the old difference. The row
 still compares the model's equations (each cell's conductance, the fitted load and
 capacitance, the thermometer decoding and steering) with the transistors' own transfer
 curve, but it no longer tests the sharing of a cell's current among its units at the corner.
 
-Other figures of the same run: INL before trim at tt is 0.286 LSB (seed 1) and 0.319 LSB
+Other figures of the same run: INL before trim at tt is 0.218 LSB (seed 1) and 0.347 LSB
 (seed 2). The gates of U8 cross at 46 mV at the slow corner (70 mV at tt, 118 mV at fast),
 and its cascode keeps 86 mV above Vdsat during the full-scale steps there. The power divides
 into 0.895 mW from VDDA, 0.019 mW for the datapath and 0.0016 mW for the idle scan
-controller. The model's output capacitance fits at 2.25 pF and its loads at 366 to 439 ohm
+controller. The model's output capacitance fits at 2.25 pF and its loads at 365 to 435 ohm
 over the corners. Every linearity and model run's swept cell currents matched their
-test-mode readings within 0.20 % of a unit. The planted faults were all caught:
-short_shift_resistor by bias_headroom (-52.5 mV), unscaled_binary8_cascode by sfdr (46.0 to 50.4 dBc over its six runs),
+test-mode readings within 0.16 % of a unit. The planted faults were all caught:
+short_shift_resistor by bias_headroom (-52.5 mV), unscaled_binary8_cascode by sfdr (46.5 to 50.4 dBc over its six runs),
 early_thermometer by logic_bench (4,619 failures), and swapped_select_lines by the unary
 cell's LVS. unscaled_binary8_cascode writes binary8's cascode as binary1's line, m=1 in place
 of m=8, so one unit-wide cascode pinches B3's eight enabled units; B3 then delivers 24 to 37 %
 less than its weight, beyond its spares' reach (design review, case 25).
 
 Dies that CI does not draw, after the last change of the static decks (`signoff sim --seed
-11`): the model bench at the slow corner on three dies and at the fast corner on two found
-every operating point (design review, case 36), with SFDR of 61.3 to 67.7 dBc and agreement
-within 0.005 LSB. Linearity and testmode at slow and fast on dies 1 and 2 met every row, but
-die 2 reads 0.315 LSB of INL after trim at slow and 0.298 LSB at fast, past the stretch row
-of 0.25 LSB. Dies 2 and 3 read 0.31 to 0.32 LSB at slow in the model bench, and their bowed
-curves give the spurs of 61.5 and 61.3 dBc at 9.79 MHz. Disturbance on dies 1 and 2 read 50.3
-to 59.8 dB at slow and fast. The edge transient of model/slow_sample_1 of this run was read:
-its steps stay at 18.5 ps or less inside both fine windows, U8's gates cross at 57 mV and 5
-mV, and each cell's current has left its old output before the window ends.
+11`, dies 1 and 2 at the slow and fast corners): the model bench found every operating point
+(design review, case 36), with SFDR of 67.61 to 67.69 dBc, agreement within 0.003 LSB and
+driver skew of 27.9 and 30.5 ps at slow, 13.6 and 14.6 ps at fast. Linearity and testmode
+met every row: INL after trim 0.078 to 0.238 LSB (die 2 at fast the largest, within the
+stretch row's 0.25 LSB), drift at most 0.032 LSB, test readings within 0.129 %. Disturbance
+on dies 1 and 2 of seed 11 read 50.3 to 59.8 dB at slow and fast; its deck, which holds two
+unary cells of its own, did not change. The edge transient of model/slow_sample_1 of this run
+was read: its steps stay at 18.6 ps or less inside both fine windows, and U8's gates cross at
+40 mV after both edges. At each fine window's end every cell's old output still carries 2.1 %
+of its current, the same share in every cell, which points to the switches' drain
+capacitance following the output's RC tail; it was not traced further.
 
 The fast transfer curves agree with one .dc sweep of the codes within 0.00002 LSB at every
 code at the slow corner, seeds 1 and 2 (`make linearity-direct CORNER=slow` on commit
@@ -144,41 +147,38 @@ the pending list, so bectrim is not signed off while signoff/pending holds a row
 
 ## Run time
 
-The run of record is `.ci/run` on a clean clone of commit 6d33a67 with an empty HOME and
+The run of record is `.ci/run` on a clean clone of commit e435ab5 with an empty HOME and
 ../shared beside it, as `taskset -c 0,1 bash .ci/run` under `/usr/bin/time`, on an 8-core
-machine whose other cores ran a two-thread simulation of other dies for its first 25
-minutes: green (SIGNOFF OPEN bectrim with driver_skew pending, SIGNOFF PASS unary_cell, every
-fault caught) in 1 h 31 min 24 s of wall time and 158 CPU-minutes. That misses both budgets, 75
-minutes on two cores and 120 CPU-minutes. No run of a row took over 7 minutes. The bectrim rows took
-61 min 10 s and its faults 29 min 53 s, almost all of it the six model runs of
-unscaled_binary8_cascode.
+machine with nothing else running: green (SIGNOFF OPEN bectrim with driver_skew pending,
+SIGNOFF PASS unary_cell, every fault caught) in 1 h 5 min 46 s of wall time and 114.4
+CPU-minutes (6,806 s user, 60 s system), within both budgets, 75 minutes on two cores and
+120 CPU-minutes. The longest run was settling at the slow corner, 6.4 minutes. The bectrim
+rows took 45 min 25 s and its faults 20 min 8 s, almost all of it the six model runs of
+unscaled_binary8_cascode, which signoff runs one at a time on two cores.
 
-The machine is slower than that of the previous run of record (commit 0910ec1, 84 min 45 s
-and 148 CPU-minutes on two cores): linearity and testmode, whose work is the same, took 1.1
-to 1.3 times as long on it. Minutes of each run, from the birth of its log to its last
-output, two runs at a time on the two cores, and the same on commit 0910ec1:
+Minutes of each run, from the birth of its log to its last output, two runs at a time on the
+two cores, against the run of record of commit 6d33a67 (158 CPU-minutes, 1 h 31 min 24 s):
 
-| bench | tt | slow | fast | runs | CPU-minutes | commit 0910ec1 |
+| bench | tt | slow | fast | runs | CPU-minutes | commit 6d33a67 |
 |---|---|---|---|---|---|---|
-| function | 5.9 | 6.5 | 4.7 | 3 | 17.1 | 22.8 |
-| power | 5.1 | | | 1 | 5.1 | 8.5 |
-| settling | 4.0 | 6.3 | 4.5 | 3 | 14.7 | 14.6 |
-| linearity, seeds 1 and 2 | 4.2, 4.6 | 4.0, 4.3 | 3.9, 4.7 | 6 | 25.9 | 21.3 |
-| model, seeds 1 and 2 | 4.0, 4.6 | 5.0, 5.4 | 4.6, 4.6 | 6 | 28.2 | 29.2 |
-| testmode, seeds 1 and 2 | 2.5, 2.3 | 2.4, 2.5 | 2.8, 2.8 | 6 | 15.4 | 12.0 |
-| disturbance, seeds 1 and 2 | 0.4, 0.3 | 0.4, 0.4 | 0.4, 0.2 | 6 | 1.9 | 1.5 |
-| headroom at -40, 27 and 105 C | 0.3 to 2.6 | 0.4 to 0.6 | 0.2 to 0.5 | 12 | 7.3 | 4.5 |
-| logic, flow | | | | 2 | 1.5, 5.1 | 1.1, 2.9 |
-| fault unscaled_binary8_cascode (model) | 4.7, 9.5 | 10.0, 10.7 | 10.4, 9.5 | 6 | about 26 | 25.4 |
-| faults short_shift_resistor, early_thermometer | | | | 10 | about 4 | 4.1 |
-| unary_cell.toml: step, DRC, LVS, extraction | 0.7 | 0.6 | 0.5 | 3 | 3.7 | under 2 |
+| function | 3.9 | 4.4 | 3.3 | 3 | 11.6 | 17.1 |
+| power | 5.1 | | | 1 | 5.1 | 5.1 |
+| settling | 4.0 | 6.4 | 3.4 | 3 | 13.8 | 14.7 |
+| linearity, seeds 1 and 2 | 2.5, 2.6 | 2.3, 2.6 | 3.1, 3.2 | 6 | 16.3 | 25.9 |
+| model, seeds 1 and 2 | 3.8, 3.3 | 4.0, 3.9 | 3.7, 3.7 | 6 | 22.4 | 28.2 |
+| testmode, seeds 1 and 2 | 1.6, 1.5 | 1.7, 1.7 | 2.1, 2.0 | 6 | 10.6 | 15.4 |
+| disturbance, seeds 1 and 2 | 0.4, 0.4 | 0.4, 0.3 | 0.3, 0.2 | 6 | 2.0 | 1.9 |
+| headroom at -40, 27 and 105 C | 0.2 to 0.3 | 0.2 to 0.3 | 0.2 to 0.3 | 12 | 3.0 | 7.3 |
+| logic, flow | | | | 2 | 1.3, 4.3 | 1.5, 5.1 |
+| fault unscaled_binary8_cascode (model) | 3.3, 3.3 | 3.3, 3.3 | 3.0, 3.8 | 6 | 20.0 | about 26 |
+| faults short_shift_resistor, early_thermometer | | | | 10 | 5.6 | about 4 |
+| unary_cell.toml: step, DRC, LVS, extraction | 0.4 | 0.4 | 0.3 | 3 | 2.1 | 3.7 |
 
-The first headroom run at tt and -40 C (2.6 minutes) shared its core with the flow's
-OpenROAD steps; every other headroom run took 0.2 to 0.6 minutes. The model fault's six runs
-went two at a time, beside short_shift_resistor's nine headroom runs for their first five
-minutes, so each took about twice its time alone (4.7 minutes for the first, which had a core
-to itself). The faults' CPU-minutes are the whole run's less the rows, the unary cell's
-configuration and the build.
+The model fault's runs are timed from their first output, since each waits for the one
+before it. Function took a third less with no change to its deck but the order of the core's
+devices (the drivers now come after the cells); power did not move, and settling gained
+nothing visible from losing its second operating point. The load of the machine also
+differed between the two runs, so those causes are not separated.
 
 Alone on one thread during the design work, beside other simulations on other cores:
 
@@ -192,44 +192,44 @@ Alone on one thread during the design work, beside other simulations on other co
 | model, slow, seed 1: die deck and trimmed cell sweeps | 80 s | 77 s |
 | model, slow, seed 1: edge transient | 150 s | 129 s |
 | model, slow, seed 1: two Icarus model runs | 34 to 53 s | 4 to 6 s |
+| readings deck, slow, seed 1, three decks side by side on three of eight cores | 66.7 s with the drivers in place | 49.9 s without them, 66.7 s with them last |
 
-What was cut. The model bench reads the die once: its second pass of the 170 readings at the
-run's supply and temperature is gone, since the cell sweep deck's guard points already read
-each trimmed cell in test mode there (Model). Its edge transient holds a 20 ps step only
-from 0.6 ns before to 1.5 ns after each falling CLK edge, and the model caches each cell's
-current, so Icarus runs a tenth of the instructions. Function and power lose their lead-in
-edges; function runs at chgtol 1e-13 and trtol 14 (38 and 12 % fewer iterations), and power
-averages one cycle of a full-scale sine in four updates in place of three cycles in sixteen.
-Settling runs at chgtol 1e-13 with its step guard's capacitors ten times larger.
+What was cut. The static decks hold each cell's switch gates at the levels that its driver
+holds while CLK is low, in place of the 19 drivers (Scan register); the drivers come last in
+the core, so the array without them keeps every other device's mismatch numbers, and the
+model's edge transient adds them after the load. That took a quarter off each static deck:
+linearity, testmode and the model bench's readings and sweeps. Testmode sweeps both modes in
+one deck, with one operating point; headroom runs on the array; settling reads its cascode's
+Vdsat at the run's last point, code 0 and settled, in place of an operating point of its
+own. Before that, the model bench came to read the die once, its edge transient to hold a
+20 ps step only around the edges, the model to cache each cell's current, and function and
+power to drop their lead-in edges.
 
-The model bench still takes 4.0 to 5.4 minutes against its aim of 2. At the slow corner, seed
-1, its readings took 99 s, the die deck and the trimmed cell sweeps 77 s, the edge transient
-129 s and the Icarus model 4 to 6 s. Each of its three ngspice runs spends about 18 s
-reading and expanding the netlist with the kit's mismatch libraries. The readings are 208
-points (170 read, the rest staged) at about 9 Newton iterations each, each iteration 40 to
-50 ms, almost all of it the evaluation of about 3,300 devices; each deck's first point is a
-fresh operating point of about 240 iterations of gmin stepping. The edge transient takes
-1,531 iterations over 439 accepted and 41 rejected time points: outside its two fine windows
-the rising CLK and code edges already hold the step at 1 to 20 ps.
+The model bench still takes 3.3 to 4.0 minutes in CI against its aim of 2. At the slow
+corner, seed 1, its readings took 58 s, the die deck and the trimmed cell sweeps 46 s, the
+edge transient 130 s and the Icarus model 4 s. The edge transient is more than half: 437
+accepted time points, 267 of them in its two fine windows at 20 ps or less, and an operating
+point of about 310 iterations of gmin stepping on the sparse solver, some 30 s. A nodeset of
+every node from a converged solution of the same deck takes that operating point to 5
+iterations, but a run has no earlier solution of the drivers' nodes, and nodesets of the
+array's nodes alone or of the drivers' alone left it at about 1,880 iterations in all. Each
+of the bench's three ngspice runs spends 10 to 18 s reading and expanding the netlist with
+the kit's mismatch libraries.
 
 Printed figures that moved by more than their printed resolution, before (the run of record
-of commit 0910ec1) and after (this run):
+of commit 6d33a67) and after (this run):
 
 | figure | before | after | reason |
 |---|---|---|---|
-| model, inl_agreement_lsb | 0.036, 0.038 (tt); 0.048, 0.070 (slow); 0.022, 0.029 (fast) | 0.0008, 0.0009; 0.0023, 0.0028; 0.0003, 0.0005 | the model's cells carry their own test-mode readings with the trimmed selection at the corner, in place of sums of per-unit readings of the reset selection, which fall 1 to 3 % of a unit short each (design review, case 2) |
-| model, sfdr_dbc | 67.688 to 67.707 | 67.650 to 67.684 | the same; at slow, seed 1, the largest spur moved from 8.46 to 9.79 MHz |
-| model, skew_ps | 31.115, 33.734 (slow); 10.866, 11.358 (fast) | 31.044, 33.534; 10.341, 12.155 | the edge transient's time points outside its fine windows; delay_ps moved by 1 ps at most |
-| model, output_pf | 2.2493, 2.2494 (slow) | 2.2482, 2.2482 | the same |
-| power, total_mw | 0.91490 | 0.91575 | one sine cycle in four updates; datapath_mw 0.02055 to 0.01920, from fewer bit changes an update |
-| settling, crossing_v | 41.56 (slow), 69.73 (tt), 112.87 mV (fast) | 46.03, 70.08, 118.24 | chgtol 1e-13: the crossing is interpolated between time points about 5 ps apart |
-| settling, time_ns at slow | 7.16243 | 7.16357 | the same |
-| function, code_error_lsb | 0.014544 (tt), 0.017210 (slow) | 0.014696, 0.017261 | chgtol 1e-13 and trtol 14; every code within 0.00011 LSB of before |
-| test_reading, read_error_pct at slow | 0.27731, 0.07279 | 0.27739, 0.07281 | the compliant IREF source: the -40 C currents move by about 5 ppm |
+| linearity, inl_after_lsb | 0.124 to 0.173 | 0.126 to 0.157 | other dies: the static decks no longer draw mismatch numbers for the drivers, whose instances came before each cell |
+| linearity, inl_before_lsb at tt | 0.286, 0.319 | 0.218, 0.347 | the same |
+| testmode, read_error_pct at slow | 0.2774, 0.0728 | 0.0552, 0.1846 | the same |
+| model, sfdr_dbc | 67.650 to 67.684 | 67.531 to 67.654 | the same; at slow, seed 2, the largest spur is at 14.69 MHz |
+| model, skew_ps | 31.044, 33.534 (slow); 10.341, 12.155 (fast) | 39.025, 40.596; 14.065, 12.108 | the same, for the drivers: in the edge transient they now draw their numbers after the load |
+| model, inl_agreement_lsb | 0.0003 to 0.0028 | 0.0003 to 0.0055 | other dies |
 
-Every other printed figure of linearity, testmode and disturbance is the same to its last
-digit but curve_reading_error_pct at slow, seed 1 (0.15048 to 0.15047 %), and the headroom
-bench's margins moved by at most 0.001 mV.
+Function, settling, power, headroom and disturbance print the same figures to their last
+digit; their decks draw no mismatch, or, in disturbance, none from the core.
 
 ## Blocks
 
@@ -405,8 +405,10 @@ crossings (gp = gn) after the falling CLK edge, worse of the two full-scale edge
 | flow | command, no corners | `route_violations`, `slack_slow_ns`, `slack_fast_ns` from the OpenROAD flow (flow/run.sh) |
 | noise | deck, make noise | differential output noise at code 128 from .noise, to 25 MHz and to 1 GHz |
 
-Static benches (headroom, testmode, linearity, disturbance, noise) hold CLK low, drive the
-core's cell inputs directly and run at reltol 1e-6. Currents are read by 0 V sources between core
+Static benches (headroom, testmode, linearity, disturbance, noise) hold CLK low and run at
+reltol 1e-6. Headroom, testmode and linearity drive the array's switch gates at the levels
+that each driver holds (Scan register); noise drives the core's cell inputs, so that the
+drivers' noise stays in. Currents are read by 0 V sources between core
 and load. Clocked benches run the datapath as its synthesised netlist on the kit's cell
 SPICE, from a 50 ohm clock with 0.2 ns edges, at reltol 1e-4 with method gear, with 2 pF on
 the reference pin. The clock starts low, so that the operating point holds code 0 through

@@ -48,7 +48,7 @@ D, SCAN_EN, SCAN_IN, SCAN_UPDATE and RST_N change on the falling CLK edge.
 
 ## Performance
 
-From the `signoff run` of `.ci/run` on commit 6d33a67, run on a clean clone on two cores
+From the `signoff run` of `.ci/run` on commit e435ab5, run on a clean clone on two cores
 (the run of record in the README, Run time). Each figure is
 the worst over the corners and the two fixed-seed mismatch samples that its row names. The
 corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs resistors) and fast (ff, 1.32 V,
@@ -60,17 +60,17 @@ corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs resistors) and fast (
 | function | code error, every carry at 50 MS/s, no mismatch | 0.017 LSB | at most 0.5 LSB | slow | extracted unary cells |
 | headroom | least Vds - Vdsat of U8 at full scale | 40.7 mV | at least 0 | slow | extracted unary cells |
 | bias_headroom (project) | every bias device and U8, -40, 27 and 105 C | 40.4 mV | at least 0 | slow, 27 C | extracted unary cells |
-| inl_after_trim | -40, 27 and 105 C | 0.173 LSB | at most 0.5 LSB | tt, seed 1 | extracted unary cells |
-| inl_after_trim_stretch | the same | 0.173 LSB | at most 0.25 LSB (stretch) | tt, seed 1 | extracted unary cells |
-| inl_drift | from 27 C to -40 and 105 C | 0.025 LSB | at most 0.15 LSB | tt, seed 2 | extracted unary cells |
-| test_reading | worst spare, percent of a unit | 0.277 % | at most 1 % | slow, seed 1 | extracted unary cells |
+| inl_after_trim | -40, 27 and 105 C | 0.157 LSB | at most 0.5 LSB | slow, seed 2 | extracted unary cells |
+| inl_after_trim_stretch | the same | 0.157 LSB | at most 0.25 LSB (stretch) | slow, seed 2 | extracted unary cells |
+| inl_drift | from 27 C to -40 and 105 C | 0.034 LSB | at most 0.15 LSB | tt, seed 2 | extracted unary cells |
+| test_reading | worst spare, percent of a unit | 0.185 % | at most 1 % | slow, seed 2 | extracted unary cells |
 | disturbance | two trimmed unary cells, 1 kHz to 100 MHz | 46.8 dB | at least 40 dB | slow, seed 2 | extracted unary cells |
 | settling | full-scale step to 0.5 LSB from the falling CLK edge | 7.16 ns | at most 12 ns | slow | extracted unary cells |
 | power | 1.2 V, 27 C, 12.5 MHz full-scale sine, scan controller idle | 0.916 mW | at most 1.8 mW | tt | extracted unary cells, logic on cell SPICE |
-| sfdr | 4.895 MHz full-scale sine at 50 MS/s | 67.65 dBc | at least 56 dBc | slow, seed 1 | model |
-| sfdr_stretch | the same | 67.65 dBc | at least 60 dBc (stretch) | slow, seed 1 | model |
-| model_agreement | model INL against transistor INL, every code | 0.003 LSB | at most 0.1 LSB | slow, seed 2 | model and extracted unary cells |
-| driver_skew (project) | spread of the 19 drivers' gate crossings | 33.5 ps, not met | at most 20 ps | slow, seed 2 | extracted unary cells |
+| sfdr | 4.895 MHz full-scale sine at 50 MS/s | 67.53 dBc | at least 56 dBc | slow, seed 2 | model |
+| sfdr_stretch | the same | 67.53 dBc | at least 60 dBc (stretch) | slow, seed 2 | model |
+| model_agreement | model INL against transistor INL, every code | 0.006 LSB | at most 0.1 LSB | slow, seed 2 | model and extracted unary cells |
+| driver_skew (project) | spread of the 19 drivers' gate crossings | 40.6 ps, not met | at most 20 ps | slow, seed 2 | extracted unary cells |
 | logic_bench | failed checks of 5,238, RTL and netlist | 0 | 0 | | RTL, synthesised netlist |
 | logic_reset | outputs unknown after reset | 0 | 0 | | RTL, synthesised netlist |
 | flow_route | violations after detailed routing | 0 | 0 | | OpenROAD flow |
@@ -87,8 +87,8 @@ Other figures of the same run:
 | least cascode margin of U8 in the steps | 206 mV | 86 mV | 340 mV |
 | error 19 ns after the 0 to 255 step | 0.004 LSB | 0.008 LSB | 0.002 LSB |
 | least margin of a bias device | 64.2 mV | 45.9 mV | 76.0 mV |
-| drivers' delay from the falling CLK edge, mean | 358 to 359 ps | 538 to 540 ps | 314 to 316 ps |
-| drivers' skew, seeds 1 and 2 | 14.5, 15.8 ps | 31.0, 33.5 ps | 10.3, 12.2 ps |
+| drivers' delay from the falling CLK edge, mean | 359 to 361 ps | 540 to 545 ps | 316 to 317 ps |
+| drivers' skew, seeds 1 and 2 | 20.6, 20.3 ps | 39.0, 40.6 ps | 14.1, 12.1 ps |
 
 Power divides into 0.895 mW from VDDA, 0.019 mW for the datapath and 0.0016 mW for the idle
 scan controller, from its own deck. The DAC deck plays one cycle of a full-scale sine in four
@@ -107,28 +107,28 @@ drawn at tt only.
 
 | corner | seed | before trim, 27 C | after, -40 C | after, 27 C | after, 105 C | drift |
 |---|---|---|---|---|---|---|
-| tt | 1 | 0.286 | 0.173 | 0.158 | 0.144 | 0.015 |
-| tt | 2 | 0.319 | 0.125 | 0.104 | 0.091 | 0.025 |
-| slow | 1 | | 0.168 | 0.154 | 0.140 | 0.014 |
-| slow | 2 | | 0.128 | 0.109 | 0.097 | 0.021 |
-| fast | 1 | | 0.168 | 0.156 | 0.145 | 0.013 |
-| fast | 2 | | 0.124 | 0.103 | 0.092 | 0.024 |
+| tt | 1 | 0.218 | 0.136 | 0.116 | 0.100 | 0.020 |
+| tt | 2 | 0.347 | 0.151 | 0.117 | 0.101 | 0.034 |
+| slow | 1 | | 0.126 | 0.108 | 0.095 | 0.018 |
+| slow | 2 | | 0.157 | 0.124 | 0.102 | 0.033 |
+| fast | 1 | | 0.140 | 0.124 | 0.110 | 0.018 |
+| fast | 2 | | 0.143 | 0.112 | 0.099 | 0.032 |
 
-Worst endpoint INL in LSB, from the `signoff run` of `.ci/run` on commit 6d33a67 (linearity,
+Worst endpoint INL in LSB, from the `signoff run` of `.ci/run` on commit e435ab5 (linearity,
 extracted unary cells). Drift is the largest change at any code from 27 C.
 
 ![INL before and after trim at tt, seed 1, extracted unary cells (linearity/tt_sample_1)](inl_tt.png)
 
 ![INL after trim at the slow corner, seed 1, extracted unary cells (linearity/slow_sample_1)](inl_slow.png)
 
-After trim the INL of tt seed 1 steps by about -0.18 LSB at 27 C where U2 turns on (code
-32). U2 is one of the cells at the edge of the trim's reach: even its four strongest spares
-leave it 0.13 LSB short. The fast curves agree with one .dc sweep of every code of the whole
+After trim the INL of tt seed 1 steps by about -0.11 LSB at 27 C where U4 turns on (code
+64) and by -0.09 LSB where U10 does (code 160). Both are cells at the edge of the trim's
+reach: even their four strongest spares leave U4 0.10 LSB and U10 0.08 LSB short. The fast curves agree with one .dc sweep of every code of the whole
 DAC within 0.00002 LSB at every code at the slow corner, seeds 1 and 2 (`make
 linearity-direct CORNER=slow` on commit 30a6c36 against the slow runs of `make mismatch` on
-commit 189e8b9, both with the drivers at twice their final width; the curves above match that
-mismatch run's within 0.000005 LSB, and those of the run of record of commit 0910ec1, whose
-static decks flip each driver once a sweep, within 0.000014 LSB).
+commit 189e8b9, both with the drivers at twice their final width, on the dies of the core's
+earlier device order; it was not rerun on the dies above, which the static decks draw without
+the drivers since commit e435ab5).
 
 ## Spectrum
 
@@ -138,21 +138,22 @@ MS/s) into its 400 ohm loads and their capacitance. Its differential output is a
 
 | corner | seed | SFDR | largest spur | INL agreement | edge dip, transistors | edge dip, model |
 |---|---|---|---|---|---|---|
-| tt | 1 | 67.66 dBc | 8.46 MHz | 0.0008 LSB | 18.8 mV | 18.6 mV |
-| tt | 2 | 67.66 dBc | 8.46 MHz | 0.0009 LSB | 18.7 mV | 18.7 mV |
-| slow | 1 | 67.65 dBc | 9.79 MHz | 0.0023 LSB | 16.6 mV | 17.3 mV |
-| slow | 2 | 67.67 dBc | 8.46 MHz | 0.0028 LSB | 16.6 mV | 17.4 mV |
-| fast | 1 | 67.68 dBc | 8.46 MHz | 0.0003 LSB | 20.5 mV | 10.7 mV |
-| fast | 2 | 67.65 dBc | 8.46 MHz | 0.0005 LSB | 20.6 mV | 10.8 mV |
+| tt | 1 | 67.61 dBc | 8.46 MHz | 0.0010 LSB | 18.8 mV | 18.6 mV |
+| tt | 2 | 67.65 dBc | 8.46 MHz | 0.0020 LSB | 18.8 mV | 18.7 mV |
+| slow | 1 | 67.62 dBc | 8.46 MHz | 0.0032 LSB | 16.4 mV | 17.2 mV |
+| slow | 2 | 67.53 dBc | 14.69 MHz | 0.0055 LSB | 16.6 mV | 17.4 mV |
+| fast | 1 | 67.62 dBc | 8.46 MHz | 0.0003 LSB | 20.5 mV | 10.6 mV |
+| fast | 2 | 67.65 dBc | 8.46 MHz | 0.0008 LSB | 20.6 mV | 10.7 mV |
 
 From the model bench of the same signoff run. The model's parameters were taken from that
 run's transistor decks of the same die at the corner's own supply and temperature (Model in
 the README), each cell's current its own test-mode reading with the trimmed selection there. The edge dip is IOUTP's fall below its level in the first nanosecond of the 0 to
 255 step. The model lands each edge's charge at once. At the fast corner its dip is about half the
-transistors', which was not traced further. The largest spur, at 8.46 MHz, is the one
-that ideal 8-bit codes of the same sine give (67.40 dBc on the codes alone, about 0.3 dB more
-after the hold of each update), so the trimmed static errors, the edge charges and the skew
-leave the SFDR to quantisation.
+transistors', which was not traced further. On five dies of six the largest spur, at 8.46
+MHz, is the one that ideal 8-bit codes of the same sine give (67.40 dBc on the codes alone,
+about 0.3 dB more after the hold of each update), so the trimmed static errors, the edge
+charges and the skew leave the SFDR to quantisation. On slow seed 2 a spur at 14.69 MHz
+stands 0.2 dB above it.
 
 ![model spectrum at the slow corner, seed 1 (model/slow_sample_1)](spectrum_slow.png)
 
@@ -168,7 +169,7 @@ bench). The time runs from the falling CLK edge to the last entry of IOUTP into 
 | slow | 7.16 ns | 6.99 ns | 46 mV | 86 mV |
 | fast | 5.80 ns | 5.68 ns | 118 mV | 341 mV |
 
-From the settling runs of the `signoff run` of `.ci/run` on commit 6d33a67, extracted
+From the settling runs of the `signoff run` of `.ci/run` on commit e435ab5, extracted
 unary cells. The plot is from the settling run at slow of commit 30f13bc, whose deck set its
 steps before the charge tolerance was loosened; its times agree with this run's within
 0.002 ns at tt and slow.
@@ -246,7 +247,8 @@ leakage (`make scan-power`, `--at temp=105` for the last).
 dies at tt and at the slow corner, on the extracted unary cells, with the test mode driven
 through the scan controller's RTL. Seed n is one die at both corners. The run below was made
 on commit 189e8b9, before the model bench was added to the target, so it has no model
-figures, and it was not rerun on the current decks. That commit's drivers were twice their
+figures, and it was not rerun on the current decks, whose dies differ since the static decks
+draw no numbers for the drivers (commit e435ab5). That commit's drivers were twice their
 final width. The static decks of that run held every driver
 still, and the CI run of commit 30f13bc repeats seeds 1 and 2 at tt and slow to every printed digit, with
 transfer curves within 0.000005 LSB of that run's at every code. No die failed a row. The
