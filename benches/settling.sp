@@ -136,8 +136,8 @@ if crossing_down_v > crossing_v
 end
 let cascode_vsd = v(xbectrim.xcore.xu8.cascode_source) - v(xbectrim.xcore.xu8.cascode_drain)
 meas tran cascode_least min cascode_vsd from=18n to=129n
-* B3's cascode at the run's last point, settled at code 0 as at the operating point; an op of its own
-* took a second operating point
+* B3's cascode at the run's last point, settled at code 0 as at the operating point; an op analysis of
+* its own cost a second operating point
 let cascode_vdsat = @n.xbectrim.xcore.xb3.xcascode.nsg13_lv_pmos[vdss]
 let cascode_margin_mv = 1000 * (cascode_least - cascode_vdsat)
 print time_ns time_up_ns time_down_ns crossing_v cascode_margin_mv tail_lsb
