@@ -232,7 +232,8 @@ cost, with single-line mutations of the measurement code and dies that CI does n
        On commit 6d33a67, on a slower machine, green in 1 h 31 min 24 s and 158 CPU-minutes.
        On commit e435ab5, whose static decks hold the switch gates at their drivers' levels
        in place of the drivers, green in 1 h 5 min 46 s and 114.4 CPU-minutes, within the
-       budget of finding 28.
+       budget of finding 28; on commit 66d5da2, the same netlists at a slower hour, green in
+       1 h 13 min 47 s but 130.5 CPU-minutes.
    * - 28
      - A budget of 90 CPU-minutes cannot be reached: the first 100 ns of the function deck
        took 89 s on KLU, so its 460 ns cost 6 to 7 minutes a corner, and the benches of the
@@ -241,11 +242,13 @@ cost, with single-line mutations of the measurement code and dies that CI does n
      - high
      - The budget is 120 CPU-minutes for the whole run, under 75 minutes on two cores, and
        no run over 7 minutes alone.
-     - The run of record of commit e435ab5 (README, Run time): met, 114.4 CPU-minutes and
-       1 h 5 min 46 s on two cores with nothing else running; the longest run is settling
-       at slow, 6.4 minutes. The model bench takes 3.3 to 4.0 minutes against its aim of 2,
-       and the six model runs of the model fault 20 min 8 s of the wall time. Commit
-       6d33a67 missed it, 158 CPU-minutes and 1 h 31 min 24 s.
+     - Not met with room. Commits e435ab5 and 624bdce met it (114.4 and 111.6 CPU-minutes,
+       1 h 5 min 46 s and 1 h 4 min 51 s, on two cores with nothing else running); commit
+       66d5da2, the same netlists at a slower hour of the machine, took 130.5 CPU-minutes
+       in 1 h 13 min 47 s, with settling at slow 7.0 minutes (README, Run time). The model
+       bench takes 3.3 to 4.0 minutes against its aim of 2, and the six model runs of the
+       model fault 20 to 21 minutes of the wall time. Commit 6d33a67 missed it, 158
+       CPU-minutes and 1 h 31 min 24 s.
    * - 32
      - The shared-session code had no test, and a written file was not tied to its deck.
        Swapping the two reading passes' supplies, making the passes an inner temperature

@@ -29,7 +29,8 @@ the spectrum. The tester procedure (tester/) trims each die through the scan reg
 ## Results
 
 Each figure is the worst over the corners and mismatch samples that the row names, from the
-`signoff run` of `.ci/run` on commit e435ab5, run on a clean clone on two cores (Run time). The
+`signoff run` of `.ci/run` on commits e435ab5, 624bdce and 66d5da2, each on a clean clone on
+two cores (Run time). The
 fifteen unary cells are the extracted layout (capacitance only) in every transistor run; the
 bias, binary cells, drivers and load are schematics with estimated wire loads. The corners
 are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs resistors) and fast (ff, 1.32 V, 105 C, bcs
@@ -147,17 +148,32 @@ the pending list, so bectrim is not signed off while signoff/pending holds a row
 
 ## Run time
 
-The run of record is `.ci/run` on a clean clone of commit e435ab5 with an empty HOME and
-../shared beside it, as `taskset -c 0,1 bash .ci/run` under `/usr/bin/time`, on an 8-core
-machine with nothing else running: green (SIGNOFF OPEN bectrim with driver_skew pending,
-SIGNOFF PASS unary_cell, every fault caught) in 1 h 5 min 46 s of wall time and 114.4
-CPU-minutes (6,806 s user, 60 s system), within both budgets, 75 minutes on two cores and
-120 CPU-minutes. The longest run was settling at the slow corner, 6.4 minutes. The bectrim
-rows took 45 min 25 s and its faults 20 min 8 s, almost all of it the six model runs of
-unscaled_binary8_cascode, which signoff runs one at a time on two cores.
+Three runs of `.ci/run`, each on a clean clone with an empty HOME and ../shared beside it,
+as `taskset -c 0,1 bash .ci/run` under `/usr/bin/time`, on an 8-core machine with nothing
+else running. Their commits simulate the same netlists, and every figure of their reports is
+the same to its last digit:
 
-Minutes of each run, from the birth of its log to its last output, two runs at a time on the
-two cores, against the run of record of commit 6d33a67 (158 CPU-minutes, 1 h 31 min 24 s):
+| commit | change | result | wall time | CPU-minutes | model fault's run | longest run |
+|---|---|---|---|---|---|---|
+| e435ab5 | static decks without the drivers | green | 1 h 5 min 46 s | 114.4 | 20.1 min | settling, slow, 6.4 min |
+| 624bdce | edge transient without its first Newton attempt | green | 1 h 4 min 51 s | 111.6 | 21.1 min | settling, slow, 4.9 min |
+| 66d5da2 | patience 2, each bench's time-out unchanged | green, budget missed | 1 h 13 min 47 s | 130.5 | 20.1 min | settling, slow, 7.0 min |
+
+Each was green with SIGNOFF OPEN bectrim (driver_skew pending), SIGNOFF PASS unary_cell and
+every fault caught. The first two met both budgets, 75 minutes on two cores and 120
+CPU-minutes. The third, at a slower hour of the same machine (function took 5.9 and 6.5
+minutes at tt and slow, against 3.9 and 4.4 in the first), kept within 75 minutes but took
+130.5 CPU-minutes, and its settling run at slow took 7.0 minutes beside another run. The
+machine's speed swung by about 30 % over the day; the CPU budget holds only at its faster
+speed, a margin of 5 to 7 %, so it is not met with room. The figures in this README are those
+of all three runs; the tables below are from the first. signoff gives a fault's own run a
+fixed 60 minutes times patience, and the model fault's six model runs, one at a time on two
+cores, took 20.1 to 21.1 minutes of it, not a factor of three under 60; commit 66d5da2 sets
+patience 2 and halves each bench's minutes, so only that time-out and those of signoff's own
+tools grow.
+
+Minutes of each run of commit e435ab5, from the birth of its log to its last output, two runs at a time on
+the two cores, against the run of record of commit 6d33a67 (158 CPU-minutes, 1 h 31 min 24 s):
 
 | bench | tt | slow | fast | runs | CPU-minutes | commit 6d33a67 |
 |---|---|---|---|---|---|---|
@@ -209,10 +225,13 @@ The model bench still takes 3.3 to 4.0 minutes in CI against its aim of 2. At th
 corner, seed 1, its readings took 58 s, the die deck and the trimmed cell sweeps 46 s, the
 edge transient 130 s and the Icarus model 4 s. The edge transient is more than half: 437
 accepted time points, 267 of them in its two fine windows at 20 ps or less, and an operating
-point of about 310 iterations of gmin stepping on the sparse solver, some 30 s. A nodeset of
-every node from a converged solution of the same deck takes that operating point to 5
-iterations, but a run has no earlier solution of the drivers' nodes, and nodesets of the
-array's nodes alone or of the drivers' alone left it at about 1,880 iterations in all. Each
+point of 312 iterations of gmin stepping on the sparse solver (16.6 s alone on one thread).
+Since commit 624bdce it skips the first Newton attempt, which never converges there: 211
+iterations and 8.3 s, with every printed figure of the model bench the same to its last
+digit at all three corners. A nodeset of every node from a converged solution of the same
+deck takes that operating point to 5 iterations, but a run has no earlier solution of the
+drivers' nodes, and nodesets of the array's nodes alone or of the drivers' alone left it at
+about 1,880 iterations in all. Each
 of the bench's three ngspice runs spends 10 to 18 s reading and expanding the netlist with
 the kit's mismatch libraries.
 

@@ -48,7 +48,7 @@ D, SCAN_EN, SCAN_IN, SCAN_UPDATE and RST_N change on the falling CLK edge.
 
 ## Performance
 
-From the `signoff run` of `.ci/run` on commit e435ab5, run on a clean clone on two cores
+From the `signoff run` of `.ci/run` on commit e435ab5 (the same figures in those of 624bdce and 66d5da2), run on a clean clone on two cores
 (the run of record in the README, Run time). Each figure is
 the worst over the corners and the two fixed-seed mismatch samples that its row names. The
 corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs resistors) and fast (ff, 1.32 V,
