@@ -47,7 +47,7 @@ def deck(selections, supply, test, analysis):
         lines.append(f"vsense_{name} out_{name} load_{name} 0")
         lines.append(f"vtest_{name} test_{name} VSSA 0.1")
     lines.append("xload load_a load_b VSSA load")
-    lines += [".control", "set num_threads=1", f"option reltol=1e-6 temp={temp if not test else TRIM_TEMP:g}"]
+    lines += [".control", "set num_threads=1", f"option reltol=1e-6 klu temp={temp if not test else TRIM_TEMP:g}"]
     lines += analysis
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"

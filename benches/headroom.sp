@@ -59,7 +59,8 @@ vdump DUMP VSSA 0
 
 .control
 set num_threads=1
-option reltol=1e-6
+* KLU took a fifth off this run at slow, 27 C, every margin the same to 0.1 uV
+option reltol=1e-6 klu
 op
 
 * U8 from its nets, since it will be drawn, with Vdsat from the same device in B3

@@ -52,6 +52,19 @@ def guard_points(selection, supply):
             for address in [NO_CELL] + list(range(len(CELLS)))]
 
 
+def paired(wanted):
+    """Names of wanted in pairs of one selection at two temperatures, in order, and the rest alone. A pair is one
+    sweep with temperature inside, where each point at the second temperature starts from the first's solution."""
+    groups = []
+    for name, (selection, temp) in wanted.items():
+        last = groups[-1] if groups else []
+        if len(last) == 1 and wanted[last[0]][0] == selection and wanted[last[0]][1] != temp:
+            last.append(name)
+        else:
+            groups.append([name])
+    return groups
+
+
 def cell_sweeps(trim_readings, result, wanted, vdd):
     """Each cell's IOUTP current against the IOUTP voltage, steered there and steered away, and the load's current,
     for each (selection, temp) of wanted; no driver flips during a sweep. Also each cell's test-mode reading in the
@@ -61,16 +74,20 @@ def cell_sweeps(trim_readings, result, wanted, vdd):
     # own readings of each cell at 27 C, 1.2 V and the reset selection: the sweeps run on the die that was trimmed.
     decks = {"die": (guard_points(default_selection(), TRIM_VOLTS), TRIM_VOLTS, (TRIM_TEMP,),
                      "bectrim test-mode readings of the trimmed die again")}
-    for name, (selection, temp) in wanted.items():
+    for names in paired(wanted):
+        selection = wanted[names[0]][0]
+        temps = tuple(wanted[name][1] for name in names)
         points = guard_points(selection, vdd)
         held = [(volts, opposite(volts, result.mean_unit_a)) for volts in SWEEP]
         # Steered away first, rising, then steered to IOUTP, falling: the drivers keep the code of the test-mode
         # points and flip once, at one held voltage, where a flip of every driver costs the most iterations.
         points += [state(vdd, 0, selection, output=output) for output in held]
         points += [state(vdd, 255, selection, output=output) for output in reversed(held)]
-        decks[name] = (points, vdd, (temp,), f"bectrim cell currents against IOUTP, {name}, {temp} C")
+        decks["+".join(names)] = (points, vdd, temps, f"bectrim cell currents against IOUTP, {' and '.join(names)}, "
+                                  f"{' and '.join(f'{temp:g}' for temp in temps)} C")
     solved = simulate(decks)
     repeated = [row[1] for row in solved.pop("die")[TRIM_TEMP][1:]]
+    solved = {name: solved["+".join(names)][wanted[name][1]] for names in paired(wanted) for name in names}
     first = [trim_readings[subset_name(cell, cell.default_units) if read_directly(cell) else base_name(cell)]
              for cell in CELLS]
     error = max(abs(a - b) for a, b in zip(repeated, first)) / result.mean_unit_a
@@ -80,8 +97,7 @@ def cell_sweeps(trim_readings, result, wanted, vdd):
     print(f"die_reading_error_pct = {error * 100:.5f}")
     sweeps, guards = {}, {}
     worst = 0.0
-    for name, by_temp in solved.items():
-        rows = by_temp[wanted[name][1]]
+    for name, rows in solved.items():
         tests = [row[1] - rows[0][1] for row in rows[1:1 + len(CELLS)]]
         steered_n, steered_p = rows[1 + len(CELLS):1 + len(CELLS) + count], rows[1 + len(CELLS) + count:][::-1]
         for row in steered_p + steered_n:
@@ -145,8 +161,9 @@ def main():
 
     trim_readings, result = trim_die()
 
-    # the untrimmed curve is for the datasheet, so only tt draws it
-    wanted = {f"after_{temp}": (result.selection, temp) for temp in TEMPS}
+    # hot first, so that 27 C follows it inside one sweep; the untrimmed curve is for the datasheet, so only tt
+    # draws it
+    wanted = {f"after_{temp}": (result.selection, temp) for temp in (HOT, TRIM_TEMP, COLD)}
     if os.environ.get("SIGNOFF_CORNER") == "tt":
         wanted["before"] = (default_selection(), TRIM_TEMP)
 

@@ -103,8 +103,11 @@ def edge_deck(selection):
         vectors |= {f"gp_{name}": f"v(gp_{name})", f"gn_{name}": f"v(gn_{name})",
                     f"p_{name}": f"i(v.xcore.vsense_p_{name})", f"n_{name}": f"i(v.xcore.vsense_n_{name})"}
     # Newton from nothing never finds this deck's operating point, and gmin stepping always does: skipping the
-    # first attempt took a third off the operating point's iterations at slow, seed 1
-    lines += [".control", "set num_threads=1", f"option method=gear reltol=1e-4 noopiter temp={temp:g}",
+    # first attempt took a third off the operating point's iterations at slow, seed 1. KLU at its default pivot
+    # threshold stopped on a singular matrix at a driver's output; at 0.1, as in the function deck, it took 15 %
+    # off the run with the same time points and every vector within 10 nV or 5 pA.
+    lines += [".control", "set num_threads=1",
+              f"option method=gear reltol=1e-4 klu pivrel=0.1 noopiter temp={temp:g}",
               "set wr_singlescale", f"save {' '.join(vectors.values())}", f"tran 2p {STOP:g} 0 {LONGEST_STEP:g}",
               f"wrdata edges.txt {' '.join(vectors.values())}", ".endc", ".end"]
     return "\n".join(lines) + "\n", list(vectors)

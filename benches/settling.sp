@@ -11,9 +11,7 @@ vdda VDDA 0 {vdd}
 vssa VSSA 0 0
 vddd VDDD 0 {vddd}
 vssd VSSD 0 0
-* The compliant reference of the other benches, 20u * tanh(v(IREF, VSSA) / 50m), leaves this deck with
-* no operating point on the sparse solver (gmin and source stepping fail), so it keeps the ideal one.
-iref IREF VSSA 20u
+biref IREF VSSA i = 20u * tanh(v(IREF, VSSA) / 50m)
 rref IREF VSSA 100meg
 cref IREF VSSA 2p   $ pad and wiring of the reference pin
 
@@ -97,11 +95,10 @@ cstep_cosine step_cosine 0 10f
 
 .control
 set num_threads=1
-* no KLU: at 50 ps steps its Newton iterations failed again and again, and the run took twice as long;
-* with pivrel 0.1 it was still slower than the sparse solver
+* KLU needs pivrel 0.1, as in the function deck. The sparse solver spent half of the run factoring.
 * chgtol 1e-13 coarsens the steps outside the windows; the guard's capacitors are ten times the size
 * that held 50 ps at the default, so the windows keep their step
-option method=gear reltol=1e-4 chgtol=1e-13
+option method=gear reltol=1e-4 chgtol=1e-13 klu pivrel=0.1
 save v(IOUTP) v(CLK) v(xbectrim.xcore.gp_U8) v(xbectrim.xcore.gn_U8) v(xbectrim.xcore.xu8.cascode_source) v(xbectrim.xcore.xu8.cascode_drain)
 tran 10p 130n 0 2n
 meas tran clock_high max v(CLK)

@@ -22,8 +22,7 @@ TEST_VOLTS = 0.1
 # kit's OSDI devices, and ngspice fell back to gmin stepping at nearly every code. A 3 Tohm shunt on every node
 # (0.4 pA at most, 2e-7 of a unit) took a 40-code sweep from 290 to 75 iterations a point.
 OPTIONS = f"reltol={os.environ.get('BECTRIM_RELTOL', '1e-6')} rshunt=3e12"
-# KLU takes a fifth off a static sweep. It breaks .noise and stops the edge deck's transient on a singular matrix
-# at the kit's noise nodes, so those keep Sparse.
+# KLU takes a fifth off a static sweep. It breaks .noise, so that deck keeps Sparse.
 SOLVER = "klu"
 
 # PMOS gates driven straight by scan levels: each cell's paths to IOUT_TEST and DUMP, and its unit selects
