@@ -304,10 +304,10 @@ cost, with single-line mutations of the measurement code and dies that CI does n
      - high
      - No deck changes supply and temperature within a sweep any more, and every deck's
        first point is an operating point of its own. The static decks', function's,
-       power's, headroom's, disturbance's and the step bench's IREF source has a
-       compliance, 20 uA times tanh of the pin voltage over 50 mV (within 4 ppm of 20 uA
-       from the pin's 0.33 V up). Settling keeps the ideal source, with which the sparse
-       solver finds its operating point, and noise keeps it as .noise's input. ``make
+       power's, headroom's, disturbance's, settling's and the step bench's IREF source has
+       a compliance, 20 uA times tanh of the pin voltage over 50 mV (within 4 ppm of 20 uA
+       from the pin's 0.33 V up); settling took it when it moved to KLU, on which it finds
+       its operating point. Noise keeps the ideal source as .noise's input. ``make
        mismatch`` runs the model bench too.
      - The model bench at the slow corner on dies 1 to 3 of seed 11 and at the fast corner
        on dies 1 and 2 of seed 11, which CI does not draw: every deck found its operating

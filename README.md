@@ -434,16 +434,17 @@ the reference pin. The clock starts low, so that the operating point holds code 
 open drivers, with reset released and the first code set at the start; later codes change
 with a falling clock edge, 10 ns ahead of the rising edge that registers them. Function and
 power run on KLU with a pivot threshold of 0.1, function at chgtol 1e-13 and trtol 14, since
-each code is read settled. Settling stays on the sparse solver at chgtol 1e-13 and holds its
+each code is read settled. Settling runs on KLU at the same threshold and chgtol 1e-13, and holds its
 step near 50 ps only from 0.6 ns before each judged clock edge until its tail is read,
 through two 10 fF capacitors on a 2 GHz sine and cosine that connect to nothing else;
 elsewhere its step may grow to 2 ns.
 
 The benches' IREF source has a compliance, as a real reference has: 20 uA times tanh of the
-pin voltage over 50 mV, within 4 ppm of 20 uA from the pin's 0.33 V up. Two benches keep an
-ideal source. The settling deck finds no operating point with the compliant one on the
-sparse solver (Design failures, Compliant reference without an operating point), and noise
-needs an independent source as the input of its .noise analysis.
+pin voltage over 50 mV, within 4 ppm of 20 uA from the pin's 0.33 V up. Noise keeps an ideal
+source, as the input of its .noise analysis. Settling kept one while it ran on the sparse
+solver, which found no operating point with the compliant source (Design failures, Compliant
+reference without an operating point); on KLU it finds one, and every figure of settling
+read the same to 0.1 ps and 1 uV at all three corners with either source.
 
 The static decks of one command bench that hold the outputs alike run as one ngspice
 session on KLU, one sweep a deck, so that the kit's models and the netlist are read once.

@@ -178,8 +178,13 @@ whole run still misses the budget there (README, Run time).
 ## KLU without an operating point
 On KLU at its default pivot threshold, ngspice found no operating point of the function and
 power decks and fell back to a transient one. A pivot threshold of 0.1 (pivrel) finds it.
-The settling deck stays on the sparse solver: at its 50 ps steps KLU's Newton iterations
-failed again and again and the run took twice as long.
+The settling deck stayed on the sparse solver: at its 50 ps steps KLU's Newton iterations
+failed again and again and the run took twice as long, and at 0.1 it was still slower. Tried
+again on the netlist of commit 442e118, whose core has its drivers after the cells, KLU at
+0.1 took the same 1,367 time points and about the same iterations (3,833 against 3,840) at the
+slow corner, in 202 s against 413 s alone on one thread: the sparse solver had spent 156 s
+of its run factoring. Every figure of settling read the same to 0.02 ps at all three corners,
+and settling now runs on KLU.
 
 ## Edge transient's step guard
 The model bench's edge transient held a 20 ps maximum step over all of its 10.5 ns. A
@@ -194,7 +199,10 @@ GHz vary it by 3 %, and the bench now stops if a step in a window passes 20 ps. 
 step of 0.2 ns outside the windows moved output_pf by 0.13 %, so it is 0.1 ns. The gain was
 small, 150 to 129 s at the slow corner: ngspice's own error control at the rising CLK and
 code edges already holds the step at 1 to 20 ps outside the windows. KLU, tried again with
-rshunt, stopped on a singular matrix at gp_u14 after 27 time points.
+rshunt, stopped on a singular matrix at gp_u14 after 27 time points. At a pivot threshold of
+0.1 it runs the deck with the same 437 time points, every vector within 10 nV or 5 pA, and
+took 87 s against 102 s at the slow corner, seed 2; the deck now runs on it. Clock and code
+given as B sources, which set no breakpoints, saved only 14 time points and were not kept.
 
 ## Compliant reference without an operating point
 With the IREF source given a compliance, 20 uA times tanh of the pin voltage over 50 mV, the
@@ -202,8 +210,9 @@ settling deck on the sparse solver found no operating point (gmin and source ste
 failed) and ran on past 10 minutes from a transient one. Initial values for IREF, vbu and
 vbc did not help. The same source works in the static decks, headroom, disturbance, the step
 bench and the KLU decks. The compliant sink draws nothing at 0 V, so the bias has a
-zero-current state that a DC solution can reach (design review, finding 29). Settling keeps
-the ideal source.
+zero-current state that a DC solution can reach (design review, finding 29). Settling kept
+the ideal source until it moved to KLU, which finds the operating point with the compliant
+one at all three corners; settling's figures moved by at most 0.05 ps and 0.6 uV.
 
 ## Looser charge tolerance
 At chgtol 1e-12 the function deck read every code within 0.0003 LSB of before, but U8's gate
