@@ -23,7 +23,7 @@ LEFT_EDGE, RIGHT_EDGE = -5.20, 23.30
 SPARES = {(0, 1): 0, (3, 3): 1, (1, 0): 2, (2, 4): 3, (0, 3): 4, (3, 1): 5, (1, 4): 6, (2, 0): 7}
 
 CASCODE_AT = (3.86, -3.00)
-SWITCHES_AT = {"data_p": (0.60, -6.00), "data_n": (10.36, -6.00), "park": (0.60, -9.00), "test": (10.36, -9.00)}
+SWITCHES_AT = {"park": (0.60, -8.50), "data_p": (4.60, -8.50), "data_n": (8.60, -8.50), "test": (12.60, -8.50)}
 SWITCH_NETS = {"data_p": ("gp", "IOUTP"), "data_n": ("gn", "IOUTN"), "park": ("prkb", "DUMP"), "test": ("tstb", "IOUT_TEST")}
 
 
@@ -187,7 +187,7 @@ def build(path):
             drawing.track(y + TRACK["on_fixed"], 0, TRUNK["VSSA"] + 0.3)
             joints["VSSA"].append(y + TRACK["on_fixed"])
 
-    # cascode
+    # cascode in fingers of 1 um, the geometry of the bias's vbc diode
     gate, sources, drains = fingers(drawing, *CASCODE_AT, 1.0 * 16, 0.3, 16)
     drawing.label(METAL1, "vbc", *gate)
     drawing.track(sources[2], TRUNK["cascode_source"] - 0.3, sources[1] + 0.2)
@@ -195,10 +195,11 @@ def build(path):
     drawing.track(drains[2], drains[0] - 0.2, TRUNK["cascode_drain"] + 0.3)
     joints["cascode_drain"].append(drains[2])
 
-    # switch quad
+    # Switch quad in one row, 4 fingers of 2 um each: each finger is a device of its own in the extracted
+    # netlist, and 16 fingers of 0.5 um made 64 of the cell's 162 devices.
     for name, (x, y) in SWITCHES_AT.items():
         gate_net, output = SWITCH_NETS[name]
-        gate, sources, drains = fingers(drawing, x, y, 0.5 * 16, 0.13, 16)
+        gate, sources, drains = fingers(drawing, x, y, 0.5 * 16, 0.13, 4)
         drawing.label(METAL1, gate_net, *gate)
         drawing.track(sources[2], sources[0] - 0.2, TRUNK["cascode_drain"] + 0.3)
         if name in ("data_p", "park"):
