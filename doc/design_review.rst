@@ -226,14 +226,20 @@ cost, with single-line mutations of the measurement code and dies that CI does n
      - The static decks of one bench share one ngspice session on KLU, with each cell's
        path change staged over two unread points; the model bench reads its two passes in
        one sweep. Function and power run on KLU and drop their idle updates; settling holds
-       a fine step only around its judged edges. The model fault is a static slip.
+       a fine step only around its judged edges and runs on KLU too. The unary cell draws
+       each switch in 4 fingers of 2 um, so that its extracted netlist has 114 devices in
+       place of 162. The model fault is a static slip.
      - The run of record (README, Run time): a clean clone as ``taskset -c 0,1 bash
        .ci/run``, green in 84 min 45 s and 148 CPU-minutes, down from 347 (commit 0910ec1).
        On commit 6d33a67, on a slower machine, green in 1 h 31 min 24 s and 158 CPU-minutes.
        On commit e435ab5, whose static decks hold the switch gates at their drivers' levels
        in place of the drivers, green in 1 h 5 min 46 s and 114.4 CPU-minutes, within the
        budget of finding 28; on commit 66d5da2, the same netlists at a slower hour, green in
-       1 h 13 min 47 s but 130.5 CPU-minutes.
+       1 h 13 min 47 s but 130.5 CPU-minutes; on commit 955feea, with settling, the edge
+       transient, headroom and disturbance on KLU, 1 h 11 min 58 s and 123.5 CPU-minutes at
+       that slower speed. On commit d7ef4e2, whose unary cell draws each switch in 4 fingers
+       of 2 um so that the extracted cell has 114 devices in place of 162, green in 50 min 3 s
+       and 86.7 CPU-minutes, run right after 955feea at the same hour.
    * - 28
      - A budget of 90 CPU-minutes cannot be reached: the first 100 ns of the function deck
        took 89 s on KLU, so its 460 ns cost 6 to 7 minutes a corner, and the benches of the
@@ -242,13 +248,13 @@ cost, with single-line mutations of the measurement code and dies that CI does n
      - high
      - The budget is 120 CPU-minutes for the whole run, under 75 minutes on two cores, and
        no run over 7 minutes alone.
-     - Not met with room. Commits e435ab5 and 624bdce met it (114.4 and 111.6 CPU-minutes,
-       1 h 5 min 46 s and 1 h 4 min 51 s, on two cores with nothing else running); commit
-       66d5da2, the same netlists at a slower hour of the machine, took 130.5 CPU-minutes
-       in 1 h 13 min 47 s, with settling at slow 7.0 minutes (README, Run time). The model
-       bench takes 3.3 to 4.0 minutes against its aim of 2, and the six model runs of the
-       model fault 20 to 21 minutes of the wall time. Commit 6d33a67 missed it, 158
-       CPU-minutes and 1 h 31 min 24 s.
+     - Met with room on commit d7ef4e2: 86.7 CPU-minutes and 50 min 3 s on two cores with
+       nothing else running, 28 % under the budget where the machine's speed swung by about
+       30 % over a day; its longest run, power, took 4.4 minutes beside another (README, Run
+       time). Before it, commits e435ab5 and 624bdce met it only at the machine's faster
+       hours (114.4 and 111.6 CPU-minutes), and 66d5da2 and 955feea missed it at a slower
+       one (130.5 and 123.5). The model bench takes 2.4 to 3.3 minutes, still over its aim
+       of 2. Commit 6d33a67 missed it, 158 CPU-minutes and 1 h 31 min 24 s.
    * - 32
      - The shared-session code had no test, and a written file was not tied to its deck.
        Swapping the two reading passes' supplies, making the passes an inner temperature
@@ -291,11 +297,13 @@ cost, with single-line mutations of the measurement code and dies that CI does n
        reading with its trimmed selection, taken in the sweep deck's guard points. The
        edge transient holds its fine step only around the two edges, and the model runs
        in Icarus with each cell's current cached, a tenth of the instructions. Its static
-       decks hold the switch gates at their drivers' levels, a quarter less time.
-     - The run of record of commit e435ab5 (README, Run time): the model bench at 3.3 to
-       4.0 minutes a run, the fault phase 20 min 8 s on two cores (29 min 53 s on commit
-       6d33a67). Missed: the model bench's aim of 2 minutes; its edge transient is more
-       than half of it.
+       decks hold the switch gates at their drivers' levels, a quarter less time; its edge
+       transient runs on KLU; and the unary cell's switch quad is drawn in fewer, wider
+       fingers, which leaves a third fewer devices in every extracted cell.
+     - The run of record of commit d7ef4e2 (README, Run time): the model bench at 2.4 to
+       3.3 minutes a run, the fault phase 14 min 4 s on two cores (20 min 8 s on commit
+       e435ab5, 29 min 53 s on commit 6d33a67). Missed: the model bench's aim of 2 minutes;
+       nearly all of its time is the kit's device evaluation over its three ngspice runs.
    * - 36
      - On one die in eight that CI does not draw, at ss, 1.08 V, -40 C, the model bench's
        reading deck found no operating point where its second pass jumps from 27 C and

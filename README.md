@@ -29,8 +29,7 @@ the spectrum. The tester procedure (tester/) trims each die through the scan reg
 ## Results
 
 Each figure is the worst over the corners and mismatch samples that the row names, from the
-`signoff run` of `.ci/run` on commits e435ab5, 624bdce and 66d5da2, each on a clean clone on
-two cores (Run time). The
+`signoff run` of `.ci/run` on commit d7ef4e2, on a clean clone on two cores (Run time). The
 fifteen unary cells are the extracted layout (capacitance only) in every transistor run; the
 bias, binary cells, drivers and load are schematics with estimated wire loads. The corners
 are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs resistors) and fast (ff, 1.32 V, 105 C, bcs
@@ -39,77 +38,87 @@ resistors). Rows marked project are the project's own.
 | row | limit | figure | worst at | source | run |
 |---|---|---|---|---|---|
 | function_tt | 1.96 to 2.04 uA | 1.980 uA | tt | extracted unary cells | function/tt |
-| function | at most 0.5 LSB | 0.017 LSB | slow | extracted unary cells | function/slow |
-| headroom | at least 0 mV | 40.7 mV | slow | extracted unary cells | headroom/slow |
-| bias_headroom (project) | at least 0 mV at -40, 27 and 105 C | 40.4 mV | slow, 27 C | extracted unary cells | headroom/slow_temp_27 |
-| inl_after_trim | at most 0.5 LSB | 0.157 LSB | slow, seed 2 | extracted unary cells | linearity/slow_sample_2 |
-| inl_after_trim_stretch | at most 0.25 LSB (stretch) | 0.157 LSB | slow, seed 2 | extracted unary cells | linearity/slow_sample_2 |
-| inl_drift | at most 0.15 LSB | 0.034 LSB | tt, seed 2 | extracted unary cells | linearity/tt_sample_2 |
+| function | at most 0.5 LSB | 0.019 LSB | slow | extracted unary cells | function/slow |
+| headroom | at least 0 mV | 41.1 mV | slow | extracted unary cells | headroom/slow |
+| bias_headroom (project) | at least 0 mV at -40, 27 and 105 C | 40.7 mV | slow, 27 C | extracted unary cells | headroom/slow_temp_27 |
+| inl_after_trim | at most 0.5 LSB | 0.247 LSB | slow, seed 1 | extracted unary cells | linearity/slow_sample_1 |
+| inl_after_trim_stretch | at most 0.25 LSB (stretch) | 0.247 LSB | slow, seed 1 | extracted unary cells | linearity/slow_sample_1 |
+| inl_drift | at most 0.15 LSB | 0.029 LSB | slow, seed 1 | extracted unary cells | linearity/slow_sample_1 |
 | test_reading | at most 1 % | 0.185 % | slow, seed 2 | extracted unary cells | testmode/slow_sample_2 |
-| disturbance | at least 40 dB | 46.8 dB | slow, seed 2 | extracted unary cells | disturbance/slow_sample_2 |
-| settling | at most 12 ns | 7.16 ns | slow | extracted unary cells | settling/slow |
-| power | at most 1.8 mW | 0.916 mW | tt | extracted unary cells, logic on cell SPICE | power/tt |
-| sfdr | at least 56 dBc | 67.53 dBc | slow, seed 2 | model | model/slow_sample_2 |
-| sfdr_stretch | at least 60 dBc (stretch) | 67.53 dBc | slow, seed 2 | model | model/slow_sample_2 |
-| model_agreement | at most 0.1 LSB | 0.006 LSB | slow, seed 2 | model, extracted unary cells | model/slow_sample_2 |
-| driver_skew (project) | at most 20 ps | 40.6 ps, not met | slow, seed 2 | extracted unary cells | model/slow_sample_2 |
+| disturbance | at least 40 dB | 50.1 dB | slow, seed 2 | extracted unary cells | disturbance/slow_sample_2 |
+| settling | at most 12 ns | 7.13 ns | slow | extracted unary cells | settling/slow |
+| power | at most 1.8 mW | 0.915 mW | tt | extracted unary cells, logic on cell SPICE | power/tt |
+| sfdr | at least 56 dBc | 67.61 dBc | slow, seed 1 | model | model/slow_sample_1 |
+| sfdr_stretch | at least 60 dBc (stretch) | 67.61 dBc | slow, seed 1 | model | model/slow_sample_1 |
+| model_agreement | at most 0.1 LSB | 0.003 LSB | slow, seed 2 | model, extracted unary cells | model/slow_sample_2 |
+| driver_skew (project) | at most 20 ps | 35.1 ps, not met | slow, seed 2 | extracted unary cells | model/slow_sample_2 |
 | logic_bench | 0 | 0 failures of 5,238 checks | | RTL and synthesised netlist | logic/tt |
 | logic_reset | 0 | 0 unknown outputs | | RTL and synthesised netlist | logic/tt |
 | flow_route | 0 | 0 | | OpenROAD flow | flow/tt |
 | flow_slack_slow | at least 0 ns | 0.236 ns (hold) | slow Liberty | OpenROAD flow | flow/tt |
 | flow_slack_fast | at least 0 ns | 0.097 ns (hold) | fast Liberty | OpenROAD flow | flow/tt |
-| step (project, unary_cell.toml) | at most 2 ns | 1.026 ns | slow | extracted unary cell | step/slow |
+| step (project, unary_cell.toml) | at most 2 ns | 0.974 ns | slow | extracted unary cell | step/slow |
 | unary_cell.area_um2 | | 1335.8 um2 | | layout | unary_cell.toml |
 
 driver_skew is the one row not met. It stands in signoff/pending with its best figure after
 four recorded attempts (Design failures, Driver mismatch over the skew budget): the drivers'
-own mismatch spreads their gate crossings over 39 and 41 ps at the slow corner on CI's two
-dies (28 and 31 ps on two dies of seed 11), and twice the width, which brought that to 21.7
-ps, moved the unary cell's current at the rising CLK edge past its step row at the fast
-corner. The spectrum shows no trace of it: every corner and sample reads 67.53 to 67.65 dBc,
-with the largest spur where ideal 8-bit codes put it (8.46 MHz) or, at slow seed 2, at 14.69
-MHz.
+own mismatch spreads their gate crossings over 34 and 35 ps at the slow corner on CI's two
+dies, and twice the width, which brought that to 21.7 ps, moved the unary cell's current at
+the rising CLK edge past its step row at the fast corner. The spectrum shows no trace of it:
+every corner and sample reads 67.61 to 67.67 dBc, with the largest spur where ideal 8-bit
+codes put it (8.46 MHz).
 
-model_agreement reads 0.0003 to 0.0055 LSB, where it read up to 0.070 LSB before the run of
+model_agreement reads 0.0006 to 0.0034 LSB, where it read up to 0.070 LSB before the run of
 record of commit 6d33a67, because the model's cells carry each trimmed cell's own test-mode
-reading at the run's corner, taken in the cell sweep deck (Model). The sums of per-unit readings that it used before fall 1 to 3 % of a unit short
-each (design review, case 2), and that shortfall was most of the old difference. The row
-still compares the model's equations (each cell's conductance, the fitted load and
-capacitance, the thermometer decoding and steering) with the transistors' own transfer
-curve, but it no longer tests the sharing of a cell's current among its units at the corner.
+reading at the run's corner, taken in the cell sweep deck (Model). The sums of per-unit
+readings that it used before fall 1 to 3 % of a unit short each (design review, case 2), and
+that shortfall was most of the old difference. The row still compares the model's equations
+(each cell's conductance, the fitted load and capacitance, the thermometer decoding and
+steering) with the transistors' own transfer curve, but it no longer tests the sharing of a
+cell's current among its units at the corner.
 
-Other figures of the same run: INL before trim at tt is 0.218 LSB (seed 1) and 0.347 LSB
-(seed 2). The gates of U8 cross at 46 mV at the slow corner (70 mV at tt, 118 mV at fast),
-and its cascode keeps 86 mV above Vdsat during the full-scale steps there. The power divides
-into 0.895 mW from VDDA, 0.019 mW for the datapath and 0.0016 mW for the idle scan
-controller. The model's output capacitance fits at 2.25 pF and its loads at 365 to 435 ohm
+inl_after_trim reads 0.149 to 0.247 LSB. Seed 1 draws dies whose trim leaves a cell 0.17 LSB
+off its weight at every corner (trim_worst_cell_lsb 0.167 to 0.172, eight cells at the edge of the
+trim's reach), so its INL after trim sits at 0.241 to 0.247 LSB, within the stretch row's
+0.25 LSB by 0.003 LSB at the slow corner; seed 2 reads 0.149 to 0.174 LSB. These are other
+dies than those of the runs before commit d7ef4e2 (0.126 to 0.157 LSB), since the redrawn
+unary cell has other devices and so draws other mismatch numbers.
+
+Other figures of the same run: INL before trim at tt is 0.241 LSB (seed 1) and 0.478 LSB
+(seed 2). The gates of U8 cross at 45 mV at the slow corner (68 mV at tt, 118 mV at fast),
+and its cascode keeps 99 mV above Vdsat during the full-scale steps there. The power divides
+into 0.894 mW from VDDA, 0.019 mW for the datapath and 0.0016 mW for the idle scan
+controller. The model's output capacitance fits at 2.25 pF and its loads at 367 to 437 ohm
 over the corners. Every linearity and model run's swept cell currents matched their
-test-mode readings within 0.16 % of a unit. The planted faults were all caught:
-short_shift_resistor by bias_headroom (-52.5 mV), unscaled_binary8_cascode by sfdr (46.5 to 50.4 dBc over its six runs),
-early_thermometer by logic_bench (4,619 failures), and swapped_select_lines by the unary
-cell's LVS. unscaled_binary8_cascode writes binary8's cascode as binary1's line, m=1 in place
-of m=8, so one unit-wide cascode pinches B3's eight enabled units; B3 then delivers 24 to 37 %
-less than its weight, beyond its spares' reach (design review, case 25).
+test-mode readings within 0.20 % of a unit. The planted faults were all caught:
+short_shift_resistor by bias_headroom (-52.5 mV), unscaled_binary8_cascode by sfdr (46.6 to
+50.5 dBc over its six runs), early_thermometer by logic_bench (4,619 failures), and
+swapped_select_lines by the unary cell's LVS. unscaled_binary8_cascode writes binary8's
+cascode as binary1's line, m=1 in place of m=8, so one unit-wide cascode pinches B3's eight
+enabled units; B3 then delivers far less than its weight, beyond its spares' reach (design
+review, case 25).
 
-Dies that CI does not draw, after the last change of the static decks (`signoff sim --seed
-11`, dies 1 and 2 at the slow and fast corners): the model bench found every operating point
-(design review, case 36), with SFDR of 67.61 to 67.69 dBc, agreement within 0.003 LSB and
-driver skew of 27.9 and 30.5 ps at slow, 13.6 and 14.6 ps at fast. Linearity and testmode
-met every row: INL after trim 0.078 to 0.238 LSB (die 2 at fast the largest, within the
-stretch row's 0.25 LSB), drift at most 0.032 LSB, test readings within 0.129 %. Disturbance
-on dies 1 and 2 of seed 11 read 50.3 to 59.8 dB at slow and fast; its deck, which holds two
-unary cells of its own, did not change. The edge transient of model/slow_sample_1 of this run
-was read: its steps stay at 18.6 ps or less inside both fine windows, and U8's gates cross at
-40 mV after both edges. At each fine window's end every cell's old output still carries 2.1 %
-of its current, the same share in every cell, which points to the switches' drain
-capacitance following the output's RC tail; it was not traced further.
+Dies that CI does not draw, on the redrawn unary cell (`signoff sim --seed 11`, dies 1 and 2
+at the slow and fast corners): the model bench found every operating point (design review,
+case 36), with SFDR of 66.98 to 67.68 dBc, agreement within 0.0042 LSB and driver skew of
+50.8 and 30.8 ps at slow and 14.7 and 12.6 ps at fast. Linearity and testmode met every
+row: INL after trim 0.065 to 0.226 LSB (die 2 at fast the largest, within the stretch row's
+0.25 LSB), drift at most 0.024 LSB, test readings within 0.130 %. Disturbance was not rerun
+on these dies.
+
+The edge transient of model/slow_sample_1 of this run was read: its steps stay at 18.7 ps or
+less inside both fine windows, and U8's gates cross at 37 mV after both edges. At each fine
+window's end every cell's old output still carries 1.5 to 2.0 % of its current, which points
+to the switches' drain capacitance following the output's RC tail; it was not traced
+further.
 
 The fast transfer curves agree with one .dc sweep of the codes within 0.00002 LSB at every
 code at the slow corner, seeds 1 and 2 (`make linearity-direct CORNER=slow` on commit
 30a6c36 against the slow runs of `make mismatch` on commit 189e8b9, both with the drivers at
 twice their final width). `make linearity-direct`, `make mismatch`, `make tolerance` and
-`make noise` were not rerun on the current decks. The mismatch spread over ten dies, the
-trim's reach, the yield, the output noise and the crossed corners are in the datasheet.
+`make noise` were not rerun on the current decks or on the redrawn unary cell. The mismatch
+spread over ten dies, the trim's reach, the yield, the output noise and the crossed corners
+are in the datasheet, each from a run on the cell as it was drawn before commit d7ef4e2.
 
 ## Use
 
@@ -148,107 +157,96 @@ the pending list, so bectrim is not signed off while signoff/pending holds a row
 
 ## Run time
 
-Three runs of `.ci/run`, each on a clean clone with an empty HOME and ../shared beside it,
-as `taskset -c 0,1 bash .ci/run` under `/usr/bin/time`, on an 8-core machine with nothing
-else running. Their commits simulate the same netlists, and every figure of their reports is
-the same to its last digit:
+Runs of `.ci/run`, each on a clean clone with an empty HOME and ../shared beside it, as
+`taskset -c 0,1 bash .ci/run` under `/usr/bin/time`, on an 8-core machine with nothing else
+running. The run of record is that of commit d7ef4e2, whose figures this README and the
+datasheet give:
 
-| commit | change | result | wall time | CPU-minutes | model fault's run | longest run |
+| commit | change | result | wall time | CPU-minutes | fault phase | longest run |
 |---|---|---|---|---|---|---|
 | e435ab5 | static decks without the drivers | green | 1 h 5 min 46 s | 114.4 | 20.1 min | settling, slow, 6.4 min |
 | 624bdce | edge transient without its first Newton attempt | green | 1 h 4 min 51 s | 111.6 | 21.1 min | settling, slow, 4.9 min |
 | 66d5da2 | patience 2, each bench's time-out unchanged | green, budget missed | 1 h 13 min 47 s | 130.5 | 20.1 min | settling, slow, 7.0 min |
+| 955feea | settling, edge transient, headroom and disturbance on KLU | green, budget missed | 1 h 11 min 58 s | 123.5 | 21.3 min | function, slow, 6.4 min |
+| d7ef4e2 | unary cell's switch quad in 4 fingers of 2 um | green | 50 min 3 s | 86.7 | 14.1 min | power, 4.4 min |
 
 Each was green with SIGNOFF OPEN bectrim (driver_skew pending), SIGNOFF PASS unary_cell and
-every fault caught. The first two met both budgets, 75 minutes on two cores and 120
-CPU-minutes. The third, at a slower hour of the same machine (function took 5.9 and 6.5
-minutes at tt and slow, against 3.9 and 4.4 in the first), kept within 75 minutes but took
-130.5 CPU-minutes, and its settling run at slow took 7.0 minutes beside another run. The
-machine's speed swung by about 30 % over the day; the CPU budget holds only at its faster
-speed, a margin of 5 to 7 %, so it is not met with room. The figures in this README are those
-of all three runs; the tables below are from the first. signoff gives a fault's own run a
-fixed 60 minutes times patience, and the model fault's six model runs, one at a time on two
-cores, took 20.1 to 21.1 minutes of it, not a factor of three under 60; commit 66d5da2 sets
-patience 2 and halves each bench's minutes, so only that time-out and those of signoff's own
-tools grow.
+every fault caught. The first three simulate the same netlists and print the same figures;
+955feea prints them too, but for settling's (its reference source changed, below). The
+machine's speed swung by about 30 % over a day: the third run, at a slower hour, took 130.5
+CPU-minutes where the first two took 111.6 and 114.4. The last two ran one after the other at
+the same hour, and the edge transient of model/slow_sample_2 alone on one thread took 80.4 s
+between them, 86.6 s earlier that day beside one other run, so their difference is the design's: the
+redrawn switch quad took 30 % off the run. Commit d7ef4e2 meets both budgets, 75 minutes on two
+cores and 120 CPU-minutes, with 28 % to spare on the second, more than the machine's swing.
+signoff gives a fault's own run a fixed 60 minutes times patience (2 since commit 66d5da2); the
+fault phase, the model fault's six model runs one at a time on two cores, took 14.1 minutes of
+it.
 
-Minutes of each run of commit e435ab5, from the birth of its log to its last output, two runs at a time on
-the two cores, against the run of record of commit 6d33a67 (158 CPU-minutes, 1 h 31 min 24 s):
+Minutes of each run, from the birth of its log to its last output, two runs at a time on the
+two cores:
 
-| bench | tt | slow | fast | runs | CPU-minutes | commit 6d33a67 |
-|---|---|---|---|---|---|---|
-| function | 3.9 | 4.4 | 3.3 | 3 | 11.6 | 17.1 |
-| power | 5.1 | | | 1 | 5.1 | 5.1 |
-| settling | 4.0 | 6.4 | 3.4 | 3 | 13.8 | 14.7 |
-| linearity, seeds 1 and 2 | 2.5, 2.6 | 2.3, 2.6 | 3.1, 3.2 | 6 | 16.3 | 25.9 |
-| model, seeds 1 and 2 | 3.8, 3.3 | 4.0, 3.9 | 3.7, 3.7 | 6 | 22.4 | 28.2 |
-| testmode, seeds 1 and 2 | 1.6, 1.5 | 1.7, 1.7 | 2.1, 2.0 | 6 | 10.6 | 15.4 |
-| disturbance, seeds 1 and 2 | 0.4, 0.4 | 0.4, 0.3 | 0.3, 0.2 | 6 | 2.0 | 1.9 |
-| headroom at -40, 27 and 105 C | 0.2 to 0.3 | 0.2 to 0.3 | 0.2 to 0.3 | 12 | 3.0 | 7.3 |
-| logic, flow | | | | 2 | 1.3, 4.3 | 1.5, 5.1 |
-| fault unscaled_binary8_cascode (model) | 3.3, 3.3 | 3.3, 3.3 | 3.0, 3.8 | 6 | 20.0 | about 26 |
-| faults short_shift_resistor, early_thermometer | | | | 10 | 5.6 | about 4 |
-| unary_cell.toml: step, DRC, LVS, extraction | 0.4 | 0.4 | 0.3 | 3 | 2.1 | 3.7 |
+| bench | tt | slow | fast | runs | CPU-minutes | 955feea | e435ab5 |
+|---|---|---|---|---|---|---|---|
+| function | 3.8 | 4.3 | 3.5 | 3 | 11.7 | 17.7 | 11.6 |
+| power | 4.4 | | | 1 | 4.4 | 5.6 | 5.1 |
+| settling | 2.2 | 2.3 | 2.2 | 3 | 6.8 | 9.6 | 13.8 |
+| linearity, seeds 1 and 2 | 2.2, 2.0 | 1.9, 1.9 | 1.8, 2.2 | 6 | 12.0 | 20.1 | 16.3 |
+| model, seeds 1 and 2 | 2.4, 3.1 | 3.3, 2.9 | 2.6, 2.5 | 6 | 16.8 | 21.7 | 22.4 |
+| testmode, seeds 1 and 2 | 1.3, 1.3 | 1.6, 1.8 | 1.8, 1.5 | 6 | 9.3 | 12.0 | 10.6 |
+| disturbance, seeds 1 and 2 | 0.3, 0.2 | 0.2, 0.2 | 0.2, 0.2 | 6 | 1.4 | 2.1 | 2.0 |
+| headroom at -40, 27 and 105 C | 0.1 to 0.2 | 0.1 to 0.2 | 0.1 to 0.2 | 12 | 2.0 | 3.0 | 3.0 |
+| logic, flow | | | | 2 | 1.5, 3.9 | 1.6, 4.9 | 1.3, 4.3 |
+| fault unscaled_binary8_cascode (model), six runs in turn | | | | 6 | 14.1 | 21.3 | 20.0 |
 
-The model fault's runs are timed from their first output, since each waits for the one
-before it. Function took a third less with no change to its deck but the order of the core's
-devices (the drivers now come after the cells); power did not move, and settling gained
-nothing visible from losing its second operating point. The load of the machine also
-differed between the two runs, so those causes are not separated.
+What was cut. The unary cell's switch quad is drawn as four devices of 4 fingers of 2 um, in
+place of 16 fingers of 0.5 um (Layout). Magic extracts each finger as a device, so each of the
+fifteen extracted cells went from 162 devices to 114, and every transistor run evaluates and
+reads about a third fewer devices: the kit's sg13_lv_pmos subcircuit includes its parameter
+library, so each instance gets model cards of its own, and reading and expanding the netlist
+takes about 3.3 ms an instance (0.82 s for 250 instances, 6.7 s for 2,000). Before that,
+settling, the model's edge transient, headroom and disturbance went from the sparse solver
+to KLU: settling at the slow corner took 202 s against 413 s alone on one thread, with the
+same time points and every figure the same to 0.02 ps (Design failures, KLU without an
+operating point), and settling took the compliant reference of the other benches. Linearity
+sweeps its 105 C and 27 C cell curves as one sweep with temperature inside. Before those, the
+static decks came to hold each cell's switch gates at its driver's levels in place of the
+drivers, testmode to sweep both modes in one deck, the model bench to read the die once and
+to hold its edge transient's 20 ps step only around the edges, and function and power to drop
+their lead-in edges.
 
 Alone on one thread during the design work, beside other simulations on other cores:
 
 | run | before | after |
 |---|---|---|
-| function, slow | 10.7 min | 6.2 min |
-| function, tt, fast | 10.3 min, not run | 5.6, 6.4 min |
-| power, slow (scan deck and DAC deck) | 13.4 min (3.6 and 9.8) | 6.3 min (2.9 and 3.4) |
-| settling, slow | 8.8 min | 7.2 min |
-| model, slow, seed 1: readings | 193 s, two passes | 99 s, one pass |
-| model, slow, seed 1: die deck and trimmed cell sweeps | 80 s | 77 s |
-| model, slow, seed 1: edge transient | 150 s | 129 s |
-| model, slow, seed 1: two Icarus model runs | 34 to 53 s | 4 to 6 s |
-| readings deck, slow, seed 1, three decks side by side on three of eight cores | 66.7 s with the drivers in place | 49.9 s without them, 66.7 s with them last |
+| settling, slow | 413 s, sparse solver | 202 s, KLU |
+| settling, tt and fast, KLU | | 207 s, 204 s |
+| model edge transient, slow, seed 2 | 102 s, sparse solver | 87 s, KLU |
+| headroom, slow, 27 C | 23.3 s, sparse solver | 18.8 s, KLU |
+| function, slow | 340 s, cell of 162 devices | 231 s beside seven other runs, cell of 114 |
+| model, slow, seeds 1 and 2 | 212 s, 212 s beside three other runs, cell of 162 devices | 152 s, 147 s beside six other runs, cell of 114 |
 
-What was cut. The static decks hold each cell's switch gates at the levels that its driver
-holds while CLK is low, in place of the 19 drivers (Scan register); the drivers come last in
-the core, so the array without them keeps every other device's mismatch numbers, and the
-model's edge transient adds them after the load. That took a quarter off each static deck:
-linearity, testmode and the model bench's readings and sweeps. Testmode sweeps both modes in
-one deck, with one operating point; headroom runs on the array; settling reads its cascode's
-Vdsat at the run's last point, code 0 and settled, in place of an operating point of its
-own. Before that, the model bench came to read the die once, its edge transient to hold a
-20 ps step only around the edges, the model to cache each cell's current, and function and
-power to drop their lead-in edges.
+The model bench takes 2.4 to 3.3 minutes in CI against its aim of 2. In the run of record its
+readings took 48 to 61 s, the die deck and the trimmed cell sweeps 31 to 56 s, the edge
+transient 58 to 82 s and the Icarus model 2 to 4 s. Nearly all of it is the kit's device
+evaluation: in the edge transient at slow, on the cell of 162 devices, 57 of the transient's
+63 s went to loading the matrix over 1,526 Newton iterations; a static point takes about 9
+of them, and a normal-mode point that toggles one spare about 15. Each of the bench's three
+ngspice runs also spends 7 to 10 s reading and expanding the netlist. A nodeset of every node from a converged
+solution takes the edge transient's operating point from 211 iterations to 5, but a run has
+no earlier solution of the drivers' nodes; halfway levels of the gates between points, tried
+on the testmode deck, doubled its iterations.
 
-The model bench still takes 3.3 to 4.0 minutes in CI against its aim of 2. At the slow
-corner, seed 1, its readings took 58 s, the die deck and the trimmed cell sweeps 46 s, the
-edge transient 130 s and the Icarus model 4 s. The edge transient is more than half: 437
-accepted time points, 267 of them in its two fine windows at 20 ps or less, and an operating
-point of 312 iterations of gmin stepping on the sparse solver (16.6 s alone on one thread).
-Since commit 624bdce it skips the first Newton attempt, which never converges there: 211
-iterations and 8.3 s, with every printed figure of the model bench the same to its last
-digit at all three corners. A nodeset of every node from a converged solution of the same
-deck takes that operating point to 5 iterations, but a run has no earlier solution of the
-drivers' nodes, and nodesets of the array's nodes alone or of the drivers' alone left it at
-about 1,880 iterations in all. Each
-of the bench's three ngspice runs spends 10 to 18 s reading and expanding the netlist with
-the kit's mismatch libraries.
-
-Printed figures that moved by more than their printed resolution, before (the run of record
-of commit 6d33a67) and after (this run):
-
-| figure | before | after | reason |
-|---|---|---|---|
-| linearity, inl_after_lsb | 0.124 to 0.173 | 0.126 to 0.157 | other dies: the static decks no longer draw mismatch numbers for the drivers, whose instances came before each cell |
-| linearity, inl_before_lsb at tt | 0.286, 0.319 | 0.218, 0.347 | the same |
-| testmode, read_error_pct at slow | 0.2774, 0.0728 | 0.0552, 0.1846 | the same |
-| model, sfdr_dbc | 67.650 to 67.684 | 67.531 to 67.654 | the same; at slow, seed 2, the largest spur is at 14.69 MHz |
-| model, skew_ps | 31.044, 33.534 (slow); 10.341, 12.155 (fast) | 39.025, 40.596; 14.065, 12.108 | the same, for the drivers: in the edge transient they now draw their numbers after the load |
-| model, inl_agreement_lsb | 0.0003 to 0.0028 | 0.0003 to 0.0055 | other dies |
-
-Function, settling, power, headroom and disturbance print the same figures to their last
-digit; their decks draw no mismatch, or, in disturbance, none from the core.
+Printed figures that moved by more than their printed resolution. Against the run of commit
+e435ab5, commit 955feea moved none but settling's, by at most 0.05 ps
+and 0.6 uV; on dies that CI does not draw (seed 11), linearity's inl_drift_lsb on die 1 at
+slow moved by its last digit (0.01782 to 0.01783). Commit d7ef4e2 moved every figure that
+mismatch or the unary cell's devices touch, since the redrawn cell has other devices and so
+other dies (Results): inl_after_lsb 0.126 to 0.157 LSB before and 0.149 to 0.247 after,
+model skew_ps at slow 39.0 and 40.6 ps before and 34.3 and 35.1 after, sfdr_dbc 67.53 to
+67.65 dBc before and 67.61 to 67.67 after, disturbance 46.8 dB before and 50.1 after at its
+worst, the step row 1.026 ns before and 0.974 after at slow, and the cell's wiring
+capacitance 153.2 fF before and 143.7 after.
 
 ## Blocks
 
@@ -304,13 +302,15 @@ unit, Sk spare k:
 | 1 | F S0 F S4 F |
 
 The fixed units, the spares, spares 0 to 3 (enabled at reset) and spares 4 to 7 all have
-their centroid at the array's centre. The cascode is 16 fingers of 1 um and each switch 16
-fingers of 0.5 um below the array. Metal2 runs along the rows, Metal3 trunks down the sides,
-and one n-well with 14 taps of 1 um covers the cell. Every port is labelled, and so are the
-probed nets drain1, cascode_source and cascode_drain. The cell is 28.5 x 46.87 um. Its
-DRC, LVS and extraction (capacitance only) run in signoff/unary_cell.toml, and every bench
-of signoff/bectrim.toml simulates the extracted cell; bias, binary cells, drivers and load
-stay schematics.
+their centroid at the array's centre. Below the array sit the cascode, 16 fingers of 1 um,
+the geometry of the bias's vbc diode, and the switch quad in one row, each switch 4 fingers
+of 2 um. Magic extracts each finger as a device of its own, so the extracted cell holds 114
+devices, 22 of them the dummies; with each switch in 16 fingers of 0.5 um it held 162.
+Metal2 runs along the rows, Metal3 trunks down the sides, and one n-well with 14 taps of 1
+um covers the cell. Every port is labelled, and so are the probed nets drain1,
+cascode_source and cascode_drain. The cell is 28.5 x 46.87 um. Its DRC, LVS and extraction
+(capacitance only) run in signoff/unary_cell.toml, and every bench of signoff/bectrim.toml
+simulates the extracted cell; bias, binary cells, drivers and load stay schematics.
 
 ![unary cell, drawn by make picture from build/layout/unary_cell.gds](doc/unary_cell.png)
 

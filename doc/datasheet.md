@@ -48,7 +48,7 @@ D, SCAN_EN, SCAN_IN, SCAN_UPDATE and RST_N change on the falling CLK edge.
 
 ## Performance
 
-From the `signoff run` of `.ci/run` on commit e435ab5 (the same figures in those of 624bdce and 66d5da2), run on a clean clone on two cores
+From the `signoff run` of `.ci/run` on commit d7ef4e2, run on a clean clone on two cores
 (the run of record in the README, Run time). Each figure is
 the worst over the corners and the two fixed-seed mismatch samples that its row names. The
 corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs resistors) and fast (ff, 1.32 V,
@@ -57,40 +57,40 @@ corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs resistors) and fast (
 | row | conditions | figure | limit | worst at | source |
 |---|---|---|---|---|---|
 | function_tt | unit current, full scale over 255, tt | 1.980 uA | 1.96 to 2.04 uA | tt | extracted unary cells |
-| function | code error, every carry at 50 MS/s, no mismatch | 0.017 LSB | at most 0.5 LSB | slow | extracted unary cells |
-| headroom | least Vds - Vdsat of U8 at full scale | 40.7 mV | at least 0 | slow | extracted unary cells |
-| bias_headroom (project) | every bias device and U8, -40, 27 and 105 C | 40.4 mV | at least 0 | slow, 27 C | extracted unary cells |
-| inl_after_trim | -40, 27 and 105 C | 0.157 LSB | at most 0.5 LSB | slow, seed 2 | extracted unary cells |
-| inl_after_trim_stretch | the same | 0.157 LSB | at most 0.25 LSB (stretch) | slow, seed 2 | extracted unary cells |
-| inl_drift | from 27 C to -40 and 105 C | 0.034 LSB | at most 0.15 LSB | tt, seed 2 | extracted unary cells |
+| function | code error, every carry at 50 MS/s, no mismatch | 0.019 LSB | at most 0.5 LSB | slow | extracted unary cells |
+| headroom | least Vds - Vdsat of U8 at full scale | 41.1 mV | at least 0 | slow | extracted unary cells |
+| bias_headroom (project) | every bias device and U8, -40, 27 and 105 C | 40.7 mV | at least 0 | slow, 27 C | extracted unary cells |
+| inl_after_trim | -40, 27 and 105 C | 0.247 LSB | at most 0.5 LSB | slow, seed 1 | extracted unary cells |
+| inl_after_trim_stretch | the same | 0.247 LSB | at most 0.25 LSB (stretch) | slow, seed 1 | extracted unary cells |
+| inl_drift | from 27 C to -40 and 105 C | 0.029 LSB | at most 0.15 LSB | slow, seed 1 | extracted unary cells |
 | test_reading | worst spare, percent of a unit | 0.185 % | at most 1 % | slow, seed 2 | extracted unary cells |
-| disturbance | two trimmed unary cells, 1 kHz to 100 MHz | 46.8 dB | at least 40 dB | slow, seed 2 | extracted unary cells |
-| settling | full-scale step to 0.5 LSB from the falling CLK edge | 7.16 ns | at most 12 ns | slow | extracted unary cells |
-| power | 1.2 V, 27 C, 12.5 MHz full-scale sine, scan controller idle | 0.916 mW | at most 1.8 mW | tt | extracted unary cells, logic on cell SPICE |
-| sfdr | 4.895 MHz full-scale sine at 50 MS/s | 67.53 dBc | at least 56 dBc | slow, seed 2 | model |
-| sfdr_stretch | the same | 67.53 dBc | at least 60 dBc (stretch) | slow, seed 2 | model |
-| model_agreement | model INL against transistor INL, every code | 0.006 LSB | at most 0.1 LSB | slow, seed 2 | model and extracted unary cells |
-| driver_skew (project) | spread of the 19 drivers' gate crossings | 40.6 ps, not met | at most 20 ps | slow, seed 2 | extracted unary cells |
+| disturbance | two trimmed unary cells, 1 kHz to 100 MHz | 50.1 dB | at least 40 dB | slow, seed 2 | extracted unary cells |
+| settling | full-scale step to 0.5 LSB from the falling CLK edge | 7.13 ns | at most 12 ns | slow | extracted unary cells |
+| power | 1.2 V, 27 C, 12.5 MHz full-scale sine, scan controller idle | 0.915 mW | at most 1.8 mW | tt | extracted unary cells, logic on cell SPICE |
+| sfdr | 4.895 MHz full-scale sine at 50 MS/s | 67.61 dBc | at least 56 dBc | slow, seed 1 | model |
+| sfdr_stretch | the same | 67.61 dBc | at least 60 dBc (stretch) | slow, seed 1 | model |
+| model_agreement | model INL against transistor INL, every code | 0.003 LSB | at most 0.1 LSB | slow, seed 2 | model and extracted unary cells |
+| driver_skew (project) | spread of the 19 drivers' gate crossings | 35.1 ps, not met | at most 20 ps | slow, seed 2 | extracted unary cells |
 | logic_bench | failed checks of 5,238, RTL and netlist | 0 | 0 | | RTL, synthesised netlist |
 | logic_reset | outputs unknown after reset | 0 | 0 | | RTL, synthesised netlist |
 | flow_route | violations after detailed routing | 0 | 0 | | OpenROAD flow |
 | flow_slack_slow | worst slack, slow Liberty (1.08 V, 125 C), 5 % derate | 0.236 ns | at least 0 | hold | OpenROAD flow |
 | flow_slack_fast | worst slack, fast Liberty (1.32 V, -40 C), 5 % derate | 0.097 ns | at least 0 | hold | OpenROAD flow |
-| step (project, unary cell) | one cell's 16-unit step to half a unit | 1.026 ns | at most 2 ns | slow | extracted unary cell |
+| step (project, unary cell) | one cell's 16-unit step to half a unit | 0.974 ns | at most 2 ns | slow | extracted unary cell |
 
 Other figures of the same run:
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| unit current from full scale | 1.980 uA | 1.958 uA | 1.994 uA |
-| gate crossing of U8 in the full-scale steps | 70 mV | 46 mV | 118 mV |
-| least cascode margin of U8 in the steps | 206 mV | 86 mV | 340 mV |
+| unit current from full scale | 1.980 uA | 1.959 uA | 1.994 uA |
+| gate crossing of U8 in the full-scale steps | 68 mV | 45 mV | 118 mV |
+| least cascode margin of U8 in the steps | 215 mV | 99 mV | 343 mV |
 | error 19 ns after the 0 to 255 step | 0.004 LSB | 0.008 LSB | 0.002 LSB |
 | least margin of a bias device | 64.2 mV | 45.9 mV | 76.0 mV |
-| drivers' delay from the falling CLK edge, mean | 359 to 361 ps | 540 to 545 ps | 316 to 317 ps |
-| drivers' skew, seeds 1 and 2 | 20.6, 20.3 ps | 39.0, 40.6 ps | 14.1, 12.1 ps |
+| drivers' delay from the falling CLK edge, mean | 354 to 356 ps | 533 to 536 ps | 312 to 313 ps |
+| drivers' skew, seeds 1 and 2 | 17.4, 22.5 ps | 34.3, 35.1 ps | 12.8, 17.2 ps |
 
-Power divides into 0.895 mW from VDDA, 0.019 mW for the datapath and 0.0016 mW for the idle
+Power divides into 0.894 mW from VDDA, 0.019 mW for the datapath and 0.0016 mW for the idle
 scan controller, from its own deck. The DAC deck plays one cycle of a full-scale sine in four
 updates (128, 255, 128, 0); three cycles in sixteen updates gave a total 0.09 % lower and a
 datapath part 7 % higher at the slow corner.
@@ -107,28 +107,29 @@ drawn at tt only.
 
 | corner | seed | before trim, 27 C | after, -40 C | after, 27 C | after, 105 C | drift |
 |---|---|---|---|---|---|---|
-| tt | 1 | 0.218 | 0.136 | 0.116 | 0.100 | 0.020 |
-| tt | 2 | 0.347 | 0.151 | 0.117 | 0.101 | 0.034 |
-| slow | 1 | | 0.126 | 0.108 | 0.095 | 0.018 |
-| slow | 2 | | 0.157 | 0.124 | 0.102 | 0.033 |
-| fast | 1 | | 0.140 | 0.124 | 0.110 | 0.018 |
-| fast | 2 | | 0.143 | 0.112 | 0.099 | 0.032 |
+| tt | 1 | 0.241 | 0.245 | 0.219 | 0.197 | 0.028 |
+| tt | 2 | 0.478 | 0.173 | 0.148 | 0.127 | 0.024 |
+| slow | 1 | | 0.247 | 0.221 | 0.199 | 0.029 |
+| slow | 2 | | 0.174 | 0.154 | 0.136 | 0.023 |
+| fast | 1 | | 0.241 | 0.217 | 0.195 | 0.028 |
+| fast | 2 | | 0.149 | 0.132 | 0.116 | 0.021 |
 
-Worst endpoint INL in LSB, from the `signoff run` of `.ci/run` on commit e435ab5 (linearity,
+Worst endpoint INL in LSB, from the `signoff run` of `.ci/run` on commit d7ef4e2 (linearity,
 extracted unary cells). Drift is the largest change at any code from 27 C.
 
 ![INL before and after trim at tt, seed 1, extracted unary cells (linearity/tt_sample_1)](inl_tt.png)
 
 ![INL after trim at the slow corner, seed 1, extracted unary cells (linearity/slow_sample_1)](inl_slow.png)
 
-After trim the INL of tt seed 1 steps by about -0.11 LSB at 27 C where U4 turns on (code
-64) and by -0.09 LSB where U10 does (code 160). Both are cells at the edge of the trim's
-reach: even their four strongest spares leave U4 0.10 LSB and U10 0.08 LSB short. The fast curves agree with one .dc sweep of every code of the whole
+After trim the INL of tt seed 1 steps by -0.19 LSB at 27 C where U15 turns on (code 240),
+by -0.15 LSB where U11 does (code 176) and by -0.14 LSB where U2 does (code 32). All three
+are cells at the edge of the trim's reach: even their four strongest spares leave U15 0.17
+LSB, U11 0.13 LSB and U2 0.12 LSB short. Seed 1 leaves a cell about 0.17 LSB off at every
+corner, which sets its INL after trim of 0.241 to 0.247 LSB. The fast curves agree with one .dc sweep of every code of the whole
 DAC within 0.00002 LSB at every code at the slow corner, seeds 1 and 2 (`make
 linearity-direct CORNER=slow` on commit 30a6c36 against the slow runs of `make mismatch` on
 commit 189e8b9, both with the drivers at twice their final width, on the dies of the core's
-earlier device order; it was not rerun on the dies above, which the static decks draw without
-the drivers since commit e435ab5).
+earlier device order and the unary cell as drawn then; it was not rerun on the dies above).
 
 ## Spectrum
 
@@ -138,22 +139,21 @@ MS/s) into its 400 ohm loads and their capacitance. Its differential output is a
 
 | corner | seed | SFDR | largest spur | INL agreement | edge dip, transistors | edge dip, model |
 |---|---|---|---|---|---|---|
-| tt | 1 | 67.61 dBc | 8.46 MHz | 0.0010 LSB | 18.8 mV | 18.6 mV |
-| tt | 2 | 67.65 dBc | 8.46 MHz | 0.0020 LSB | 18.8 mV | 18.7 mV |
-| slow | 1 | 67.62 dBc | 8.46 MHz | 0.0032 LSB | 16.4 mV | 17.2 mV |
-| slow | 2 | 67.53 dBc | 14.69 MHz | 0.0055 LSB | 16.6 mV | 17.4 mV |
-| fast | 1 | 67.62 dBc | 8.46 MHz | 0.0003 LSB | 20.5 mV | 10.6 mV |
-| fast | 2 | 67.65 dBc | 8.46 MHz | 0.0008 LSB | 20.6 mV | 10.7 mV |
+| tt | 1 | 67.61 dBc | 8.46 MHz | 0.0010 LSB | 18.7 mV | 17.2 mV |
+| tt | 2 | 67.65 dBc | 8.46 MHz | 0.0013 LSB | 18.6 mV | 17.2 mV |
+| slow | 1 | 67.61 dBc | 8.46 MHz | 0.0021 LSB | 16.4 mV | 16.0 mV |
+| slow | 2 | 67.64 dBc | 8.46 MHz | 0.0034 LSB | 16.4 mV | 16.0 mV |
+| fast | 1 | 67.66 dBc | 8.46 MHz | 0.0006 LSB | 20.4 mV | 9.1 mV |
+| fast | 2 | 67.67 dBc | 8.46 MHz | 0.0006 LSB | 20.3 mV | 9.2 mV |
 
 From the model bench of the same signoff run. The model's parameters were taken from that
 run's transistor decks of the same die at the corner's own supply and temperature (Model in
 the README), each cell's current its own test-mode reading with the trimmed selection there. The edge dip is IOUTP's fall below its level in the first nanosecond of the 0 to
 255 step. The model lands each edge's charge at once. At the fast corner its dip is about half the
-transistors', which was not traced further. On five dies of six the largest spur, at 8.46
-MHz, is the one that ideal 8-bit codes of the same sine give (67.40 dBc on the codes alone,
-about 0.3 dB more after the hold of each update), so the trimmed static errors, the edge
-charges and the skew leave the SFDR to quantisation. On slow seed 2 a spur at 14.69 MHz
-stands 0.2 dB above it.
+transistors', which was not traced further. On every die the largest spur, at 8.46 MHz, is
+the one that ideal 8-bit codes of the same sine give (67.40 dBc on the codes alone, about 0.3
+dB more after the hold of each update), so the trimmed static errors, the edge charges and
+the skew leave the SFDR to quantisation.
 
 ![model spectrum at the slow corner, seed 1 (model/slow_sample_1)](spectrum_slow.png)
 
@@ -165,14 +165,12 @@ bench). The time runs from the falling CLK edge to the last entry of IOUTP into 
 
 | corner | 0 to 255 | 255 to 0 | gate crossing of U8 | least cascode margin of U8 |
 |---|---|---|---|---|
-| tt | 6.41 ns | 6.28 ns | 70 mV | 206 mV |
-| slow | 7.16 ns | 6.99 ns | 46 mV | 86 mV |
-| fast | 5.80 ns | 5.68 ns | 118 mV | 341 mV |
+| tt | 6.38 ns | 6.22 ns | 68 mV | 215 mV |
+| slow | 7.13 ns | 6.93 ns | 45 mV | 99 mV |
+| fast | 5.77 ns | 5.63 ns | 118 mV | 343 mV |
 
-From the settling runs of the `signoff run` of `.ci/run` on commit e435ab5, extracted
-unary cells. The plot is from the settling run at slow of commit 30f13bc, whose deck set its
-steps before the charge tolerance was loosened; its times agree with this run's within
-0.002 ns at tt and slow.
+From the settling runs of the `signoff run` of `.ci/run` on commit d7ef4e2, extracted
+unary cells, and so is the plot.
 
 ![full-scale step at the slow corner, extracted unary cells (settling/slow)](settling_slow.png)
 
@@ -182,7 +180,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 noise is an estimate from .noise at the operating point of code 128 with CLK low, which
 leaves out the drivers' switching and the clock. It is the differential noise of IOUTP -
 IOUTN with the loads and 2 pF on each side, from 1 kHz (`make noise`, benches/noise.sp,
-extracted unary cells, on commit 30f13bc). The kit's rppd gives its thermal noise in
+extracted unary cells as drawn before commit d7ef4e2, on commit 30f13bc). The kit's rppd gives its thermal noise in
 .noise (2.57 nV/sqrt(Hz) for 400 ohm at 27 C, checked with a deck of the load alone).
 
 | corner | to 25 MHz | to 1 GHz | LSB, differential | to 25 MHz in LSB |
@@ -197,16 +195,16 @@ The unary cell is drawn with the kit's PCells by `make layout`. Its 20 units, ea
 with its select pair, form a 4 x 5 common-centroid array inside a ring of 22 dummy units, so
 that the 12 fixed units, the 8 spares, the 4 spares enabled at reset and the other 4 all
 share one centroid. The cascode (16 fingers of 1/0.3 um) and the switch quad (four devices of
-16 fingers of 0.5/0.13 um) sit below the array.
+4 fingers of 2/0.13 um, in one row) sit below the array.
 
 | figure | value | source |
 |---|---|---|
 | size | 28.5 x 46.87 um | layout |
-| area (unary_cell.area_um2) | 1335.8 um2 | `signoff run signoff/unary_cell.toml` in `.ci/run`, commit 30f13bc |
-| wiring capacitance (unary_cell.wiring_fF) | 153.2 fF | the same run, extraction |
+| area (unary_cell.area_um2) | 1335.8 um2 | `signoff run signoff/unary_cell.toml` in `.ci/run`, commit d7ef4e2 |
+| wiring capacitance (unary_cell.wiring_fF) | 143.7 fF | the same run, extraction |
 | DRC, kit's KLayout deck | no error | the same run |
 | LVS against spice/unary_cell.sp | match, 65 devices and 28 ports, 22 dummies dropped | the same run |
-| one cell's 16-unit step into 400 ohm and 2 pF, to half a unit | 0.751 ns tt, 1.026 ns slow, 0.607 ns fast | the same run, extracted, step bench |
+| one cell's 16-unit step into 400 ohm and 2 pF, to half a unit | 0.712 ns tt, 0.974 ns slow, 0.571 ns fast | the same run, extracted, step bench |
 
 ![unary cell layout, from build/layout/unary_cell.gds (make picture)](unary_cell.png)
 
@@ -248,7 +246,8 @@ dies at tt and at the slow corner, on the extracted unary cells, with the test m
 through the scan controller's RTL. Seed n is one die at both corners. The run below was made
 on commit 189e8b9, before the model bench was added to the target, so it has no model
 figures, and it was not rerun on the current decks, whose dies differ since the static decks
-draw no numbers for the drivers (commit e435ab5). That commit's drivers were twice their
+draw no numbers for the drivers (commit e435ab5) and since the unary cell's switch quad was
+redrawn (commit d7ef4e2). That commit's drivers were twice their
 final width. The static decks of that run held every driver
 still, and the CI run of commit 30f13bc repeats seeds 1 and 2 at tt and slow to every printed digit, with
 transfer curves within 0.000005 LSB of that run's at every code. No die failed a row. The

@@ -220,3 +220,13 @@ crossing moved from 40 to 74 mV, a wrong switching waveform, so function runs at
 trtol 14 (crossing 45 mV). At 1e-13 the idle scan deck read 12.5 % low (0.972 against 1.110
 uW), since its draw is all switching current that coarser steps sample too thinly, so both
 power decks keep the default tolerances.
+
+## Wider cascode fingers
+The unary cell's cascode and switches were redrawn in fewer, wider fingers, since Magic
+extracts each finger as a device and the simulators' time follows the device count. With the
+cascode in 8 fingers of 2 um, U8's unit lost 1.2 mV of margin at the slow corner and 27 C
+(40.38 to 39.18 mV, the least of bias_headroom) and the reference unit's Vsd moved from 5.5
+to 6.7 mV off U8's: a 2 um finger has another threshold than the 1/0.3 um diode that sets
+vbc, so the unit's Vsd no longer follows the difference of like devices. The cascode keeps
+its 16 fingers of 1 um; only the switches went to 4 fingers of 2 um, with which U8's unit
+keeps 40.73 mV there (headroom/slow_temp_27 of `signoff sim` on the redrawn cell).
