@@ -172,16 +172,17 @@ datasheet give:
 
 Each was green with SIGNOFF OPEN bectrim (driver_skew pending), SIGNOFF PASS unary_cell and
 every fault caught. The first three simulate the same netlists and print the same figures;
-955feea prints them too, but for settling's (its reference source changed, below). The
-machine's speed swung by about 30 % over a day: the third run, at a slower hour, took 130.5
-CPU-minutes where the first two took 111.6 and 114.4. The last two ran one after the other at
-the same hour, and the edge transient of model/slow_sample_2 alone on one thread took 80.4 s
-between them, 86.6 s earlier that day beside one other run, so their difference is the design's: the
-redrawn switch quad took 30 % off the run. Commit d7ef4e2 meets both budgets, 75 minutes on two
+955feea prints them too, but for settling's (its reference source changed, below) and two of
+linearity's at fast, which moved by their last digit. The machine's speed swung by about 30
+% over a day: the third run, at a slower hour, took 130.5 CPU-minutes where the first two
+took 111.6 and 114.4. The last two ran one after the other at the same hour, and the edge
+transient of model/slow_sample_2 alone on one thread took 80.4 s between them, 86.6 s
+earlier that day beside one other run, so their difference is the design's: the redrawn
+switch quad took 30 % off the run. Commit d7ef4e2 meets both budgets, 75 minutes on two
 cores and 120 CPU-minutes, with 28 % to spare on the second, more than the machine's swing.
-signoff gives a fault's own run a fixed 60 minutes times patience (2 since commit 66d5da2); the
-fault phase, the model fault's six model runs one at a time on two cores, took 14.1 minutes of
-it.
+signoff gives a fault's own run a fixed 60 minutes times patience (2 since commit 66d5da2);
+the fault phase, the model fault's six model runs one at a time on two cores, took 14.1
+minutes of it.
 
 Minutes of each run, from the birth of its log to its last output, two runs at a time on the
 two cores:
@@ -226,21 +227,22 @@ Alone on one thread during the design work, beside other simulations on other co
 | function, slow | 340 s, cell of 162 devices | 231 s beside seven other runs, cell of 114 |
 | model, slow, seeds 1 and 2 | 212 s, 212 s beside three other runs, cell of 162 devices | 152 s, 147 s beside six other runs, cell of 114 |
 
-The model bench takes 2.4 to 3.3 minutes in CI against its aim of 2. In the run of record its
-readings took 48 to 61 s, the die deck and the trimmed cell sweeps 31 to 56 s, the edge
+The model bench takes 2.4 to 3.3 minutes in CI against its aim of 2. In the run of record
+its readings took 48 to 61 s, the die deck and the trimmed cell sweeps 31 to 56 s, the edge
 transient 58 to 82 s and the Icarus model 2 to 4 s. Nearly all of it is the kit's device
 evaluation: in the edge transient at slow, on the cell of 162 devices, 57 of the transient's
 63 s went to loading the matrix over 1,526 Newton iterations; a static point takes about 9
 of them, and a normal-mode point that toggles one spare about 15. Each of the bench's three
-ngspice runs also spends 7 to 10 s reading and expanding the netlist. A nodeset of every node from a converged
-solution takes the edge transient's operating point from 211 iterations to 5, but a run has
-no earlier solution of the drivers' nodes; halfway levels of the gates between points, tried
-on the testmode deck, doubled its iterations.
+ngspice runs also spends 7 to 10 s reading and expanding the netlist. A nodeset of every
+node from a converged solution takes the edge transient's operating point from 211
+iterations to 5, but a run has no earlier solution of the drivers' nodes; halfway levels of
+the gates between points, tried on the testmode deck, doubled its iterations.
 
 Printed figures that moved by more than their printed resolution. Against the run of commit
-e435ab5, commit 955feea moved none but settling's, by at most 0.05 ps
-and 0.6 uV; on dies that CI does not draw (seed 11), linearity's inl_drift_lsb on die 1 at
-slow moved by its last digit (0.01782 to 0.01783). Commit d7ef4e2 moved every figure that
+e435ab5, commit 955feea moved none but settling's, by at most 0.05 ps and 0.6 uV; two of
+linearity's, inl_after_105c_lsb at fast, seed 1, and inl_drift_lsb at fast, seed 2, and on a
+die that CI does not draw (seed 11, die 1 at slow) its inl_drift_lsb, moved by their last
+digit, from the sweep that carries 105 C to 27 C. Commit d7ef4e2 moved every figure that
 mismatch or the unary cell's devices touch, since the redrawn cell has other devices and so
 other dies (Results): inl_after_lsb 0.126 to 0.157 LSB before and 0.149 to 0.247 after,
 model skew_ps at slow 39.0 and 40.6 ps before and 34.3 and 35.1 after, sfdr_dbc 67.53 to
