@@ -239,7 +239,8 @@ cost, with single-line mutations of the measurement code and dies that CI does n
        transient, headroom and disturbance on KLU, 1 h 11 min 58 s and 123.5 CPU-minutes at
        that slower speed. On commit d7ef4e2, whose unary cell draws each switch in 4 fingers
        of 2 um so that the extracted cell has 114 devices in place of 162, green in 50 min 3 s
-       and 86.7 CPU-minutes, run right after 955feea at the same hour.
+       and 86.7 CPU-minutes, run right after 955feea at the same hour; on 346c9f9, the same
+       netlists an hour later, in 54 min 37 s and 93.2 CPU-minutes.
    * - 28
      - A budget of 90 CPU-minutes cannot be reached: the first 100 ns of the function deck
        took 89 s on KLU, so its 460 ns cost 6 to 7 minutes a corner, and the benches of the

@@ -169,20 +169,22 @@ datasheet give:
 | 66d5da2 | patience 2, each bench's time-out unchanged | green, budget missed | 1 h 13 min 47 s | 130.5 | 20.1 min | settling, slow, 7.0 min |
 | 955feea | settling, edge transient, headroom and disturbance on KLU | green, budget missed | 1 h 11 min 58 s | 123.5 | 21.3 min | function, slow, 6.4 min |
 | d7ef4e2 | unary cell's switch quad in 4 fingers of 2 um | green | 50 min 3 s | 86.7 | 14.1 min | power, 4.4 min |
+| 346c9f9 | documents only, the netlists of d7ef4e2 | green | 54 min 37 s | 93.2 | 16.6 min | power, 5.2 min |
 
 Each was green with SIGNOFF OPEN bectrim (driver_skew pending), SIGNOFF PASS unary_cell and
 every fault caught. The first three simulate the same netlists and print the same figures;
 955feea prints them too, but for settling's (its reference source changed, below) and two of
 linearity's at fast, which moved by their last digit. The machine's speed swung by about 30
 % over a day: the third run, at a slower hour, took 130.5 CPU-minutes where the first two
-took 111.6 and 114.4. The last two ran one after the other at the same hour, and the edge
-transient of model/slow_sample_2 alone on one thread took 80.4 s between them, 86.6 s
-earlier that day beside one other run, so their difference is the design's: the redrawn
-switch quad took 30 % off the run. Commit d7ef4e2 meets both budgets, 75 minutes on two
-cores and 120 CPU-minutes, with 28 % to spare on the second, more than the machine's swing.
-signoff gives a fault's own run a fixed 60 minutes times patience (2 since commit 66d5da2);
-the fault phase, the model fault's six model runs one at a time on two cores, took 14.1
-minutes of it.
+took 111.6 and 114.4. The runs of 955feea and d7ef4e2 went one after the other at the same
+hour, and the edge transient of model/slow_sample_2 alone on one thread took 80.4 s between
+them, 86.6 s earlier that day beside one other run, so their difference is the design's: the
+redrawn switch quad took 30 % off the run. The run of 346c9f9, on the same netlists an hour
+later, printed every figure the same and took 93.2 CPU-minutes. Commit d7ef4e2 meets both
+budgets, 75 minutes on two cores and 120 CPU-minutes, with 28 % to spare on the second, more
+than the machine's swing. signoff gives a fault's own run a fixed 60 minutes times patience
+(2 since commit 66d5da2); the fault phase, the model fault's six model runs one at a time on
+two cores, took 14.1 minutes of it.
 
 Minutes of each run, from the birth of its log to its last output, two runs at a time on the
 two cores:
