@@ -63,7 +63,9 @@ set num_threads=1
 option reltol=1e-6 klu
 op
 
-* U8 from its nets, since it will be drawn, with Vdsat from the same device in B3
+* U8 from its nets, since it will be drawn, with Vdsat from the same device in B3. B3's switches are
+* fingers of 0.5 um and U8's of 2 um, whose Vdsat is 3 to 6 mV lower at 32 uA (ss -40 C to ff 105 C),
+* so the switch's margin reads that much low.
 let unit = v(VDDA) - v(xcore.xU8.drain1) - @n.xcore.xb3.xunit1.nsg13_lv_pmos[vdss]
 let cascode = v(xcore.xU8.cascode_source) - v(xcore.xU8.cascode_drain) - @n.xcore.xb3.xcascode.nsg13_lv_pmos[vdss]
 let switch = v(xcore.xU8.cascode_drain) - v(IOUTP) - @n.xcore.xb3.xdata_p.nsg13_lv_pmos[vdss]

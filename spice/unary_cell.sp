@@ -68,9 +68,9 @@ xoff20  DUMP           sel7   drain20 VDDA sg13_lv_pmos w=1u l=0.13u
 xcascode cascode_drain vbc cascode_source VDDA sg13_lv_pmos w=1u l=0.3u m=16   $ 1/0.3 per enabled unit, Vdsat 0.13 V at ss
 
 * switch quad
-xdata_p IOUTP     gp   cascode_drain VDDA sg13_lv_pmos w=0.5u l=0.13u m=16   $ 0.5/0.13 per enabled unit, Vsg 0.68 V at ss
-xdata_n IOUTN     gn   cascode_drain VDDA sg13_lv_pmos w=0.5u l=0.13u m=16
-xtest   IOUT_TEST tstb cascode_drain VDDA sg13_lv_pmos w=0.5u l=0.13u m=16
-xpark   DUMP      prkb cascode_drain VDDA sg13_lv_pmos w=0.5u l=0.13u m=16
+xdata_p IOUTP     gp   cascode_drain VDDA sg13_lv_pmos w=2u l=0.13u m=4   $ 0.5/0.13 per enabled unit in 4 fingers of 2 um as drawn, Vsg 0.66 V at ss
+xdata_n IOUTN     gn   cascode_drain VDDA sg13_lv_pmos w=2u l=0.13u m=4
+xtest   IOUT_TEST tstb cascode_drain VDDA sg13_lv_pmos w=2u l=0.13u m=4
+xpark   DUMP      prkb cascode_drain VDDA sg13_lv_pmos w=2u l=0.13u m=4
 
 .ends

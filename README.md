@@ -101,16 +101,19 @@ review, case 25).
 Dies that CI does not draw, on the redrawn unary cell (`signoff sim --seed 11`, dies 1 and 2
 at the slow and fast corners): the model bench found every operating point (design review,
 case 36), with SFDR of 66.98 to 67.68 dBc, agreement within 0.0042 LSB and driver skew of
-50.8 and 30.8 ps at slow and 14.7 and 12.6 ps at fast. Linearity and testmode met every
-row: INL after trim 0.065 to 0.226 LSB (die 2 at fast the largest, within the stretch row's
-0.25 LSB), drift at most 0.024 LSB, test readings within 0.130 %. Disturbance was not rerun
-on these dies.
+50.8 and 30.8 ps at slow and 14.7 and 12.6 ps at fast. Linearity, testmode and disturbance
+met every row: INL after trim 0.065 to 0.226 LSB (die 2 at fast the largest, within the
+stretch row's 0.25 LSB), drift at most 0.024 LSB, test readings within 0.130 %, and
+disturbance 55.6 to 72.0 dB.
 
 The edge transient of model/slow_sample_1 of this run was read: its steps stay at 18.7 ps or
 less inside both fine windows, and U8's gates cross at 37 mV after both edges. At each fine
 window's end every cell's old output still carries 1.5 to 2.0 % of its current, which points
 to the switches' drain capacitance following the output's RC tail; it was not traced
-further.
+further. The settling run at slow was read too: IOUTP falls 15.9 mV below its code-0 level
+in the first nanosecond of the rising step, does not pass its full-scale level, and
+undershoots code 0 by 0.015 LSB after the falling one; at the clock edges U8's gp swings 55
+mV below VSSA and gn 19 mV above VDDA.
 
 The fast transfer curves agree with one .dc sweep of the codes within 0.00002 LSB at every
 code at the slow corner, seeds 1 and 2 (`make linearity-direct CORNER=slow` on commit
@@ -184,7 +187,11 @@ later, printed every figure the same and took 93.2 CPU-minutes. Commit d7ef4e2 m
 budgets, 75 minutes on two cores and 120 CPU-minutes, with 28 % to spare on the second, more
 than the machine's swing. signoff gives a fault's own run a fixed 60 minutes times patience
 (2 since commit 66d5da2); the fault phase, the model fault's six model runs one at a time on
-two cores, took 14.1 minutes of it.
+two cores, took 14.1 minutes of it. The commit after 346c9f9 gives the unary cell's
+schematic its switches as the 4 fingers of 2 um that are drawn, and adds a comment to the
+headroom deck and a test; the whole of CI was not run on it. signoff/unary_cell.toml passes
+on it (DRC, LVS, extraction, the step row and its fault), and the extracted cell that the
+benches simulate is the same, line for line, as in the run of record.
 
 Minutes of each run, from the birth of its log to its last output, two runs at a time on the
 two cores:
@@ -309,12 +316,16 @@ The fixed units, the spares, spares 0 to 3 (enabled at reset) and spares 4 to 7 
 their centroid at the array's centre. Below the array sit the cascode, 16 fingers of 1 um,
 the geometry of the bias's vbc diode, and the switch quad in one row, each switch 4 fingers
 of 2 um. Magic extracts each finger as a device of its own, so the extracted cell holds 114
-devices, 22 of them the dummies; with each switch in 16 fingers of 0.5 um it held 162.
-Metal2 runs along the rows, Metal3 trunks down the sides, and one n-well with 14 taps of 1
-um covers the cell. Every port is labelled, and so are the probed nets drain1,
-cascode_source and cascode_drain. The cell is 28.5 x 46.87 um. Its DRC, LVS and extraction
-(capacitance only) run in signoff/unary_cell.toml, and every bench of signoff/bectrim.toml
-simulates the extracted cell; bias, binary cells, drivers and load stay schematics.
+devices, 22 of them the dummies; with each switch in 16 fingers of 0.5 um it held 162. The
+schematic gives each switch as the 4 fingers of 2 um that are drawn: at 32 uA a 2 um finger
+needs up to 13 mV less Vsg (ss, -40 C) and 3 to 6 mV less Vdsat than a 0.5 um one, from ss
+at -40 C to ff at 105 C. The headroom bench still takes the switch's Vdsat from B3, whose
+switches keep 0.5 um fingers, so U8's switch margin reads that much low. Metal2 runs along
+the rows, Metal3 trunks down the sides, and one n-well with 14 taps of 1 um covers the cell.
+Every port is labelled, and so are the probed nets drain1, cascode_source and cascode_drain.
+The cell is 28.5 x 46.87 um. Its DRC, LVS and extraction (capacitance only) run in
+signoff/unary_cell.toml, and every bench of signoff/bectrim.toml simulates the extracted
+cell; bias, binary cells, drivers and load stay schematics.
 
 ![unary cell, drawn by make picture from build/layout/unary_cell.gds](doc/unary_cell.png)
 
